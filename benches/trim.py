@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Trim search on transistors"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+TARGET = 1.2
+TRIM_TEMP = 27.0
+TRIM_VIN = 3.3
+TRIM_LOAD = 0.5e-3
+PROBE_CODES = (8, 24)
+LOADS = (0.0, TRIM_LOAD, 20e-3)
+SUPPLIES = (3.0, 3.3, 3.6)
+TEMPS = (-40.0, 27.0, 105.0)
+VALID = (1.0, 1.45)
+HOLD = 200e-6
+SETTLE = 50e-6
+EDGE = 1e-6
+RAMP = 20e-6
+STEP = 1e-6
+REPRODUCE_V = 20e-6
+
+
+class TrimError(Exception):
+    pass
+
+
+def bits(code):
+    """Pin levels trim4 to trim0 of a code."""
+    if code != int(code) or not 0 <= code <= 31:
+        raise TrimError(f"code {code} is outside 0 to 31")
+    return [(int(code) >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
+
+
+def trim_code(v_first, code_first, v_second, code_second, target=TARGET):
+    """Code whose output is nearest the target, from two measured codes.
+
+    The string has equal units, so 1/VOUT falls linearly with the code.
+    """
+    for value in (v_first, v_second):
+        if not math.isfinite(value) or value <= 0:
+            raise TrimError(f"output {value} V cannot be trimmed")
+    if code_first == code_second:
+        raise TrimError("the two probe codes are equal")
+    slope = (1 / v_second - 1 / v_first) / (code_second - code_first)
+    if slope >= 0:
+        raise TrimError("a higher code does not raise the output")
+    exact = code_first + (1 / target - 1 / v_first) / slope
+    return min(31, max(0, int(math.floor(exact + 0.5))))
+
+
+def worst_error(points, target=TARGET):
+    """Largest error in percent over (label, vout) points, with its label."""
+    if not points:
+        raise TrimError("no points to judge")
+    label, value = max(points, key=lambda point: abs(point[1] - target))
+    return 100 * abs(value - target) / target, label
+
+
+def parse_points(text, labels):
+    """Output voltages from lines 'trim_point LABEL VALUE' of an ngspice log."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("trim_point"):
+            continue
+        match = re.fullmatch(r"trim_point (\S+) (\S+)", line.strip())
+        if not match:
+            raise TrimError(f"unreadable line: {line.strip()}")
+        label, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise TrimError(f"unreadable value in: {line.strip()}") from None
+        if label in found:
+            raise TrimError(f"point {label} printed twice")
+        found[label] = number
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise TrimError(f"points missing from the log: {', '.join(missing)}")
+    for label in labels:
+        if not VALID[0] <= found[label] <= VALID[1]:
+            raise TrimError(f"point {label} at {found[label]} V is not a regulating state")
+    return [(label, found[label]) for label in labels]
+
+
+def label(temp, number, window):
+    code, vin, load = window
+    return f"t{temp:g}_w{number}_c{code}_v{vin:g}_i{load * 1e3:g}m"
+
+
+def labels_of(temps, windows):
+    return [label(temp, number, window) for temp in temps for number, window in enumerate(windows)]
+
+
+def pwl(values, hold=None, edge=None, ramp=None):
+    """PWL of one level per window, ramped from zero at power-up."""
+    hold, edge, ramp = hold or HOLD, edge or EDGE, ramp or RAMP
+    points = [(0.0, 0.0), (ramp, values[0])]
+    for index, value in enumerate(values[1:], start=1):
+        points += [(index * hold, values[index - 1]), (index * hold + edge, value)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
+
+
+def deck(root, header, netlist, temps, windows):
+    """Deck with one transient from power-up at each temperature.
+
+    Each window (code, vin, load) is held for HOLD, and the output is averaged
+    over the last SETTLE of it.
+    """
+    supply = [vin for _, vin, _ in windows]
+    lines = [
+        "* jerboa-rail trim search",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuit/jerboa_ldo.spice",
+        f".include {root}/benches/fixture.spice",
+        f"Vsupply source 0 {pwl(supply)}",
+        "Rsupply source vin 0.1",
+        "Csupply vin 0 100n",
+        "Xref vref 0 reference",
+        "Ren vin en 1k",
+        "Xcap vout 0 output_cap cout=0.47u",
+        f"Vload load_set 0 {pwl([load for _, _, load in windows])}",
+        "Xload vout 0 load_set electronic_load",
+        "Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo",
+    ]
+    for index, shift in zip((4, 3, 2, 1, 0), range(5)):
+        levels = [vin * bits(code)[shift] for code, vin, _ in windows]
+        lines += [f"Vtrim{index} pin{index} 0 {pwl(levels)}", f"Rtrim{index} pin{index} trim{index} 1k"]
+    lines += [".save v(vout)", ".control", "set num_threads=1"]
+    for temp in temps:
+        lines += [f"option temp={temp:g}", f"tran {STEP:g} {len(windows) * HOLD:.9g} uic"]
+        for number, window in enumerate(windows):
+            finish = (number + 1) * HOLD
+            lines += [
+                f"meas tran vo avg v(vout) from={finish - SETTLE:.9g} to={finish:.9g}",
+                f"echo \"trim_point {label(temp, number, window)} $&vo\"",
+            ]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, labels):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"trim: running {path} with {len(labels)} points")
+    result = subprocess.run(
+        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800
+    )
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with {result.returncode}, see {name}.log")
+    return parse_points(result.stdout, labels)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+    try:
+        # measure the probe codes at the tester condition
+        probes = [(code, TRIM_VIN, TRIM_LOAD) for code in PROBE_CODES]
+        labels = labels_of([TRIM_TEMP], probes)
+        measured = simulate(folder, "probe", deck(root, header, netlist, [TRIM_TEMP], probes), labels)
+        (_, v_first), (_, v_second) = measured
+        code = trim_code(v_first, PROBE_CODES[0], v_second, PROBE_CODES[1])
+        print(f"trim: {v_first:.6f} V at code {PROBE_CODES[0]}, {v_second:.6f} V at code "
+              f"{PROBE_CODES[1]}, code {code} chosen")
+
+        # repeat a probe, apply the code and read every condition
+        windows = [probes[0], (code, TRIM_VIN, TRIM_LOAD)]
+        windows += [(code, vin, load) for vin in SUPPLIES for load in LOADS]
+        labels = labels_of(TEMPS, windows)
+        results = dict(simulate(folder, "verify", deck(root, header, netlist, TEMPS, windows), labels))
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    # the second process must see the same mismatch sample
+    repeat = results[label(TRIM_TEMP, 0, windows[0])]
+    if abs(repeat - v_first) > REPRODUCE_V:
+        print(f"trim: code {PROBE_CODES[0]} gave {v_first} V and then {repeat} V", file=sys.stderr)
+        return 1
+
+    grid = [label(temp, number, window) for temp in TEMPS for number, window in enumerate(windows) if number >= 2]
+    error, worst = worst_error([(name, results[name]) for name in grid])
+    print(f"trim_code = {code}")
+    print(f"trimmed_vout_v = {results[label(TRIM_TEMP, 1, windows[1])]:.6f}")
+    print(f"worst point {worst}")
+    print(f"error_pct = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

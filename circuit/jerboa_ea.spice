@@ -1,0 +1,71 @@
+* jerboa-rail error amplifier
+.subckt jerboa_ea vin vout vss vref fb gate pbias tbias enb
+
+* input pair, fb on the output side
+* lv NMOS at 15 uA a side in weak inversion, long for gain, two units a side for ABBA
+XM1A d1 vref tail vss sg13_lv_nmos w=8u l=2u
+XM1B d1 vref tail vss sg13_lv_nmos w=8u l=2u
+XM2A v1 fb tail vss sg13_lv_nmos w=8u l=2u
+XM2B v1 fb tail vss sg13_lv_nmos w=8u l=2u
+
+* tail, three units of 10 uA
+XMT1 tail tbias vss vss sg13_lv_nmos w=4u l=2u
+XMT2 tail tbias vss vss sg13_lv_nmos w=4u l=2u
+XMT3 tail tbias vss vss sg13_lv_nmos w=4u l=2u
+
+* mirror on vout
+* wide so that VSG stays near 0.5 V and leaves the pair 0.15 V of VDS
+* lv PMOS fingers stay at 8 um, because wider single fingers model a higher VSG
+XM3A d1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+XM3B d1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+XM4A v1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+XM4B v1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+
+* transconductor matched to the mirror
+* Its VSG is the mirror's at balance, so the second stage needs no offset from the first.
+XM5A tdiode v1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+XM5B tdiode v1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+
+* hv mirror 1 to 4 into the gate
+XM6 tdiode tdiode vss vss sg13_hv_nmos w=8u l=1u
+XM7A gate tdiode vss vss sg13_hv_nmos w=8u l=1u
+XM7B gate tdiode vss vss sg13_hv_nmos w=8u l=1u
+XM7C gate tdiode vss vss sg13_hv_nmos w=8u l=1u
+XM7D gate tdiode vss vss sg13_hv_nmos w=8u l=1u
+
+* pull-up I_P, 22 units of 10 uA
+XMP1 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP2 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP3 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP4 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP5 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP6 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP7 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP8 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP9 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP10 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP11 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP12 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP13 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP14 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP15 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP16 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP17 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP18 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP19 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP20 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP21 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+XMP22 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
+
+* R_L from gate to vout, two resistor units
+XRL1 gate rload vss rppd w=1u l=14u
+XRL2 rload vout vss rppd w=1u l=14u
+
+* gate clamp while disabled
+XMOFF gate enb vss vss sg13_hv_nmos w=2u l=0.6u
+
+* wire load estimates
+CW1 v1 vss 5f
+CW2 tdiode vss 10f
+CW3 gate vss 20f
+.ends jerboa_ea

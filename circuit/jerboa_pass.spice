@@ -1,0 +1,34 @@
+* Pass device and sense resistor
+
+.subckt jerboa_pass vin sense gate vout vss
+
+* Sense the load current
+* Each 10 um strip carries up to 6 mA, so its heads need a full contact row
+* because rsil current is limited by its contacts (0.3 mA each).
+XRS1 vin sense vss rsil w=10u l=24.9u
+XRS2 vin sense vss rsil w=10u l=24.9u
+XRS3 vin sense vss rsil w=10u l=24.9u
+XRS4 vin sense vss rsil w=10u l=24.9u
+XRS5 vin sense vss rsil w=10u l=24.9u
+XRS6 vin sense vss rsil w=10u l=24.9u
+XRS7 vin sense vss rsil w=10u l=24.9u
+XRS8 vin sense vss rsil w=10u l=24.9u
+XRS9 vin sense vss rsil w=10u l=24.9u
+XRS10 vin sense vss rsil w=10u l=24.9u
+
+* Drive the output
+XMP sense gate vout vss sg13_hv_nmos w=700u l=0.45u ng=70
+
+* Bleed the output
+XRB1 vout bleed1 vss rppd w=1u l=14u
+XRB2 bleed1 bleed2 vss rppd w=1u l=14u
+XRB3 bleed2 bleed3 vss rppd w=1u l=14u
+XRB4 bleed3 bleed4 vss rppd w=1u l=14u
+XRB5 bleed4 vss vss rppd w=1u l=14u
+
+* Add wire loads (estimates)
+CWG gate vss 50f
+CWS sense vss 100f
+CWO vout vss 150f
+
+.ends jerboa_pass
