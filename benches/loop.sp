@@ -18,8 +18,6 @@ Xdivider vout 0 fbtap vin trim4 trim3 trim2 trim1 trim0 jerboa_divider
 Vprobe fbamp fbtap dc 0 ac 1
 Iprobe 0 fbamp dc 0 ac 0
 
-.nodeset v(vout)=1.2 v(gate)=2.2 v(xcore.nbias)=0.9 v(xcore.pbias)={vdd-0.9} v(xcore.xea.v1)=0.75
-
 .control
 set num_threads=1
 set wr_singlescale

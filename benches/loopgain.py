@@ -127,6 +127,16 @@ def analyse(voltage_path, current_path, low_frequency=10.0):
     }
 
 
+def report(result):
+    for frequency, margin in result["crossings"]:
+        print(f"crossing_hz = {frequency:.6g}")
+        print(f"crossing_pm_deg = {margin:.4f}")
+    print(f"crossover_hz = {result['crossover_hz']:.6g}")
+    print(f"pm_deg = {result['pm_deg']:.4f}")
+    print(f"gain_db = {result['gain_db']:.4f}")
+    print(f"gm_mid_db = {result['gm_mid_db']:.4f}")
+
+
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     names = arguments or ["loop_v.dat", "loop_i.dat"]
@@ -140,13 +150,7 @@ def main(arguments):
     except LoopDataError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
-    for frequency, margin in result["crossings"]:
-        print(f"crossing_hz = {frequency:.6g}")
-        print(f"crossing_pm_deg = {margin:.4f}")
-    print(f"crossover_hz = {result['crossover_hz']:.6g}")
-    print(f"pm_deg = {result['pm_deg']:.4f}")
-    print(f"gain_db = {result['gain_db']:.4f}")
-    print(f"gm_mid_db = {result['gm_mid_db']:.4f}")
+    report(result)
     return 0
 
 

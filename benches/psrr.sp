@@ -11,8 +11,6 @@ Vload load_set 0 {iload}
 Xload vout 0 load_set electronic_load
 Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
-.nodeset v(vout)=1.2 v(xdut.gate)=2.3 v(xdut.xcore.nbias)=0.9 v(xdut.xcore.pbias)={vdd-0.9} v(xdut.xcore.xea.v1)=0.75
-
 .control
 set num_threads=1
 op

@@ -23,15 +23,28 @@ XM4B v1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
 
 * transconductor matched to the mirror
 * Its VSG is the mirror's at balance, so the second stage needs no offset from the first.
-XM5A tdiode v1 vout vout sg13_lv_pmos w=16u l=1u ng=2
-XM5B tdiode v1 vout vout sg13_lv_pmos w=16u l=1u ng=2
+* It runs at half a mirror unit's current in half its width, and so loads v1 with only
+* about 60 fF, which keeps the first-stage pole above 20 MHz.
+XM5 tdiode v1 vout vout sg13_lv_pmos w=8u l=1u
 
-* hv mirror 1 to 4 into the gate
-XM6 tdiode tdiode vss vss sg13_hv_nmos w=8u l=1u
-XM7A gate tdiode vss vss sg13_hv_nmos w=8u l=1u
-XM7B gate tdiode vss vss sg13_hv_nmos w=8u l=1u
-XM7C gate tdiode vss vss sg13_hv_nmos w=8u l=1u
-XM7D gate tdiode vss vss sg13_hv_nmos w=8u l=1u
+* hv mirror 1 to 16 into the gate
+XM6 tdiode tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7A gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7B gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7C gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7D gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7E gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7F gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7G gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7H gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7I gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7J gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7K gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7L gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7M gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7N gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7O gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
+XM7P gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
 
 * pull-up I_P, 22 units of 10 uA
 XMP1 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4

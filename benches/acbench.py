@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+"""Small-signal bench started from a settled power-up"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import loopgain  # noqa: E402
+
+SETTLE_STOP = "400u"
+MATCH_V = 1e-3
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def split_deck(text):
+    """Circuit lines and control lines of a deck, without its title and .end."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("the deck has no title line")
+    try:
+        start = next(i for i, line in enumerate(lines) if line.strip().lower() == ".control")
+        stop = next(i for i, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise BenchError("the deck has no .control block") from None
+    if stop < start:
+        raise BenchError("the deck's .endc comes before .control")
+    circuit = [line for line in lines[1:start] if line.strip().lower() != ".end"]
+    return circuit, lines[start + 1:stop]
+
+
+def absolute_includes(lines, folder):
+    fixed = []
+    for line in lines:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.normpath(os.path.join(folder, match.group(1)))}"
+        fixed.append(line)
+    return fixed
+
+
+def read_nodeset(path):
+    """Node voltages from a wrnodev file, as .nodeset lines for the circuit's own nodes."""
+    if not os.path.isfile(path):
+        raise BenchError(f"missing settled state {path}")
+    nodes = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if not line or line.startswith("*"):
+                continue
+            match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line, re.I)
+            if not match:
+                raise BenchError(f"unreadable settled state line: {line}")
+            name, value = match.groups()
+            try:
+                float(value)
+            except ValueError:
+                raise BenchError(f"unreadable settled state line: {line}") from None
+            # device-internal nodes cannot take a nodeset
+            if "#" not in name:
+                nodes.append((name, value))
+    if not nodes:
+        raise BenchError(f"no node voltages in {path}")
+    return nodes
+
+
+def figures(text):
+    """Lines 'name = number' of an ngspice log, in order."""
+    return [(m.group(1), float(m.group(2))) for m in map(FIGURE.match, text.splitlines()) if m]
+
+
+def one_figure(found, name):
+    values = [value for key, value in found if key == name]
+    if len(values) != 1:
+        raise BenchError(f"expected one {name} in the log, found {len(values)}")
+    return values[0]
+
+
+def run(folder, name, lines):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"acbench: running {path}")
+    result = subprocess.run(
+        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800
+    )
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {name}.log")
+    if re.search(r"Timestep too small|simulation\(s\) aborted", log):
+        raise BenchError(f"ngspice aborted the simulation, see {name}.log")
+    return log
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--loop", action="store_true", help="analyse the Tian probe runs")
+    options = parser.parse_args(arguments)
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"acbench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    parameters = [
+        f".param {key[len('SIGNOFF_'):].lower()}={value}"
+        for key, value in sorted(os.environ.items())
+        if key in ("SIGNOFF_ILOAD", "SIGNOFF_COUT")
+    ]
+
+    try:
+        with open(options.deck) as handle:
+            circuit, control = split_deck(handle.read())
+        circuit = absolute_includes(circuit, os.path.dirname(os.path.abspath(options.deck)))
+        front = ["* " + os.path.basename(options.deck), f".include {header}", f".include {netlist}"]
+        front += parameters + circuit
+
+        # settle from power-up and keep every node voltage
+        settle = front + [
+            ".control",
+            "set num_threads=1",
+            f"tran 1u {SETTLE_STOP} uic",
+            "wrnodev settled.ic",
+            f"meas tran settled_vout_v find v(vout) at={SETTLE_STOP}",
+            ".endc",
+            ".end",
+        ]
+        settled = one_figure(figures(run(folder, "settle", settle)), "settled_vout_v")
+        nodeset = [f".nodeset v({name})={value}" for name, value in read_nodeset(os.path.join(folder, "settled.ic"))]
+
+        # start the small-signal deck on that state
+        log = run(folder, "small_signal", front + nodeset + [".control"] + control + [".endc", ".end"])
+        found = figures(log)
+        op_vout = one_figure(found, "op_vout_v")
+        if abs(op_vout - settled) > MATCH_V:
+            raise BenchError(f"the operating point ({op_vout} V) is not the settled state ({settled} V)")
+        result = loopgain.analyse(os.path.join(folder, "loop_v.dat"), os.path.join(folder, "loop_i.dat")) if options.loop else None
+    except (BenchError, loopgain.LoopDataError, OSError) as error:
+        print(f"acbench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settled_vout_v = {settled:.6f}")
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    if result:
+        loopgain.report(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
