@@ -2,8 +2,8 @@
 .include ../circuit/jerboa_ldo.spice
 .include fixture.spice
 
-* supply steps between 3.0 and 3.6 V through 0.1 Ohm and 100 nF
-Vsupply source 0 pwl(0 0 100u 3.0 400u 3.0 410u 3.6 800u 3.6 810u 3.0)
+* supply ramped to the corner's level, then stepped between 3.0 and 3.6 V
+Vsupply source 0 pwl(0 0 100u {vdd} 250u {vdd} 260u 3.0 400u 3.0 410u 3.6 800u 3.6 810u 3.0)
 Rsupply source vin 0.1
 Csupply vin 0 100n
 Xref vref 0 reference

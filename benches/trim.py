@@ -19,7 +19,7 @@ VALID = (1.0, 1.45)
 HOLD = 200e-6
 SETTLE = 50e-6
 EDGE = 1e-6
-RAMP = 20e-6
+RAMP = 100e-6
 STEP = 1e-6
 REPRODUCE_V = 20e-6
 
@@ -156,6 +156,8 @@ def simulate(folder, name, text, labels):
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         raise TrimError(f"ngspice exited with {result.returncode}, see {name}.log")
+    if re.search(r"Timestep too small|simulation\(s\) aborted", result.stdout + result.stderr):
+        raise TrimError(f"ngspice aborted a transient, see {name}.log")
     return parse_points(result.stdout, labels)
 
 

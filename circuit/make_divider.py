@@ -133,8 +133,22 @@ def netlist():
     return "\n".join(lines)
 
 
-def main():
+def main(arguments):
     text = netlist()
+
+    # compare with the committed netlist
+    if arguments == ["--check"]:
+        with open(OUTPUT, encoding="ascii") as handle:
+            committed = handle.read()
+        if committed != text:
+            print(f"make_divider: {OUTPUT} differs from what the script writes", file=sys.stderr)
+            return 1
+        print(f"make_divider: {OUTPUT} matches the script")
+        return 0
+    if arguments:
+        print("usage: make_divider.py [--check]", file=sys.stderr)
+        return 2
+
     with open(OUTPUT, "w", encoding="ascii", newline="\n") as handle:
         handle.write(text)
     print(f"make_divider: wrote {OUTPUT}")
@@ -142,4 +156,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
