@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. They worked cases by hand from the kit's model cards and ran no simulation. The table
+below keeps each finding with the run of this project that now covers it. A second set of cases
+(R2-1 and R2-2) was found later by reading the plan and the specification, again without
+simulation, and was checked here with the runs named in the last column.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Trimmed at 10 mA and read at 0 mA, the load regulation between no load and the trim
+       load takes most of the 12 mV accuracy budget.
+     - blocks accuracy
+     - Trim at 0.5 mA, near the middle of the output between 0 and 20 mA. The output-side draw
+       (bleeder, divider, first stage, transconductor) is about 115 uA at typical, so the pass device
+       conducts at no load.
+     - ``trim`` (accuracy row, reads 0 mA and 20 mA after trim). ``function`` prints the pass
+       VGS at 0, 0.5, 10 and 20 mA. ``load_reg`` prints the trim-load offset from the middle.
+   * - DR-2
+     - A 1200 um pass device puts the gate pole below three times crossover.
+     - risks phase margin
+     - Pass device 700 um by 0.45 um (1.2 pF at typical). First-stage pole above 20 MHz
+       through a small transconductor input (failure note F-3).
+     - ``loop`` (phase_margin row, 8 load and capacitor cases at every corner).
+   * - DR-3
+     - The 10 Hz loop gain reads about 20 dB above the mid-band gain that sets crossover and
+       load regulation.
+     - risks load regulation
+     - The loop bench prints both. The mid-band gain is budgeted at each load.
+     - ``loop`` prints ``gain_db`` and ``gm_mid_db``. ``load_reg`` (load_regulation row).
+   * - DR-4
+     - With equal string units the output is hyperbolic in the code, so a straight line in
+       VOUT misses by up to 0.4 of a step.
+     - blocks model match
+     - The trim search interpolates 1/VOUT, which is linear in the code.
+     - ``trim`` and its unit test (every offset in the reach, against the exact code). The model
+       and the tester routine are not built yet.
+   * - DR-5
+     - The first stage balances at VOUT minus the mirror's VSG while the second stage needs its
+       own input level, and the gap drifts over temperature.
+     - risks accuracy
+     - The second stage input is an lv PMOS transconductor matched to the mirror, so the first
+       stage sits at balance at every temperature. A 36 dB first stage is not reachable with
+       the kit's lv NMOS (failure note F-2).
+     - ``trim`` (accuracy row at -40 and 105 C). The row needs the extracted core.
+   * - DR-6
+     - The current limit used n = 1, which puts fast_hot with bcs rsil at 58 to 62 mA.
+     - risks short current
+     - R_S of about 1.83 Ohm chosen after a DC sweep of the pair gave n of 1.47 to 1.55. Unit
+       at an inversion coefficient of 0.04 or less, each PMOS in its own n-well.
+     - ``short`` (short_current row at every corner). ``benches/blocks/ilim_pair.sp`` prints n.
+   * - DR-7
+     - With the reference late the output parks near the second stage's threshold, not at zero.
+     - minor
+     - State table corrected.
+     - ``startup`` prints ``vref_late_park_v`` (0.91 V at typical), not judged.
+   * - DR-8
+     - Vin-level pins put up to 3.6 V on hv gates rated 3.3 V.
+     - reliability risk
+     - L of at least 0.6 um (NMOS) or 0.5 um (PMOS) where a gate swings to vin.
+     - ``make stress`` writes the device stress table. Devices above rating are listed in the
+       failure notes and the datasheet.
+   * - DR-9
+     - The en-low input current is larger at fast_hot than the pin table said.
+     - minor
+     - Pin table gives the current per corner.
+     - ``iq`` prints ``iq_off_ua`` at every corner.
+   * - DR-10
+     - The headroom line allowed more VGS than (I_P - 20 uA) times R_L gives.
+     - minor
+     - Headroom is bound by (I_P - 20 uA) times R_L. R_L and the reference resistor are the
+       same rppd unit.
+     - ``headroom`` (gate_drive row, see R2-1).
+   * - R2-1
+     - The gate-drive budget was held at slow_cold only, but the pass device needs its largest
+       VGS at 105 C, so a part with low I_P could drop out at 20 mA and 105 C with every other
+       row met.
+     - risks function at hot
+     - The project's own gate_drive row holds the second-stage current at 20 mA and 3.0 V to
+       at least 20 uA, at the corner's temperature and at 105 C, for all three processes and
+       ten mismatch samples. At the nominal sample it reads 30 uA at the slow process and
+       105 C, the lowest case.
+     - ``headroom`` (gate_drive row).
+   * - R2-2
+     - The plan let the drawing script report the distances it drew instead of measuring LU.b
+       and the wide-line spacings on the finished layout, and listed that as pending with no
+       work to clear it.
+     - blocks a release
+     - The core layout must come with a short klayout.db script of its own that reads the
+       finished GDS, measures both rules on all shapes and fails on a violation.
+     - Not built yet. The layout and its rule script stand in the pending list.
+
+One reviewer claim was checked and not taken: the untrimmed_3sigma row runs its 30 samples at the
+typical corner only, because the row has samples and no corners.

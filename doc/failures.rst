@@ -1,0 +1,108 @@
+Design failure notes
+====================
+
+Each note gives what failed, why, and what was changed. Figures come from the schematic at the
+typical corner unless a note says otherwise.
+
+Error amplifier
+---------------
+
+F-1. The first stage collapsed into triode with a wide mirror.
+   Single lv PMOS fingers wider than about 16 um model a higher VSG than narrower ones (0.56 V at
+   32 um against 0.50 V at 16 um for 15 uA), so the mirror took the pair's drain-source room.
+   Every lv PMOS now uses fingers of at most 8 um.
+
+F-2. A first stage of 36 dB is not reachable, and an hv input to the second stage offset it.
+   The kit's lv NMOS has an intrinsic gain of only 25 to 40 at the pair's 0.3 V of VDS, even at
+   L = 8 um, so the first stage reaches about 26 dB. An hv common-source input needs v1 near
+   0.85 V while the mirror balances near 0.64 V, which left 16 mV of input offset and drifted
+   with temperature. The second stage input is now an lv PMOS transconductor matched to the
+   mirror, which drives an hv 1 to 16 mirror into the gate. The first stage then works at
+   balance at every temperature, and the lower gain no longer sets the drift.
+
+F-3. Phase margin of 41 degrees at slow_cold, 20 mA and 0.47 uF.
+   The first transconductor was a full mirror unit (32 um by 1 um), whose 270 fF on v1 put the
+   first-stage pole near 6 MHz. It is now 8 um by 1 um at a quarter of a mirror side's current,
+   with the hv mirror ratio raised from 4 to 16 on 2 um by 0.5 um units. The margin is now 51
+   degrees at slow_cold and 59 degrees at typical.
+
+Bias
+----
+
+F-4. The start-up leaker drew up to 1.45 uA.
+   A single 0.5 um by 50 um PMOS also exceeds the PCell's 10 um gate length. The leaker is a
+   stack of 10 um gates.
+
+F-5. Power-up failed to converge when the reference ignited.
+   A stack of ten 10 um PMOS gates left nodes that carry only picoamperes at low vin, and ngspice
+   stopped with a time step too small in 3 of 13 repeat runs of the benches. A stack of five converges in every
+   run and draws 0.61 uA at typical and 0.99 uA at fast_cold_high.
+
+Divider
+-------
+
+F-6. The fb pole sat at 6 MHz.
+   Half the tree's switches are on at every level, so about 0.6 pF of switch capacitance hangs
+   on the taps behind the string's Thevenin resistance. The switches now taper from 0.5 um at
+   the first level to 2 um at the fb end, and the string is 83 kOhm instead of 150 kOhm. The
+   pole is 23 to 27 MHz over the corners (block bench).
+
+Current limit and pass device
+-----------------------------
+
+F-7. The limit pair was too strongly inverted at slow_cold.
+   At 400 um the unit's inversion coefficient reached 0.06, mostly because UT is lower at -40 C.
+   It is now 600 um.
+
+F-8. DIBL at L = 0.5 um moved the pair's threshold.
+   The unit current changed by 22% between 0.4 and 2.8 V of drain-source voltage, which is the
+   difference between the two sides. L is now 1 um (4.7%).
+
+F-9. Quiescent current of 299.95 uA at typical.
+   A bleeder of four resistor units drew 82 uA. Five units draw 65 uA and still give at least
+   50 uA at every corner, and the current is now 285.8 uA.
+
+Benches
+-------
+
+F-10. The loop gain read 10 dB above unity near 100 MHz.
+   A plain voltage injection at fb is wrong where the amplifier's input capacitance is not much
+   smaller in admittance than the divider's source. The loop bench now uses a Tian probe with a
+   voltage and a current run.
+
+F-11. Every transient step took eight Newton iterations.
+   The output capacitor's 1 nH branch current never settled to the 1 pA current tolerance under
+   0.47 uF. A looser tolerance (1 nA) broke start-up at low vin instead. The 1 nH is now a
+   gyrator, whose state is a node voltage.
+
+F-12. The initial operating point of a transient put the output at -0.87 V.
+   With every source at zero, an ideal current load pulled the dead output negative. Transients
+   now start with uic from the true off state, and the load is an electronic load whose current
+   folds back below 0.1 V.
+
+F-13. Operating points of the small-signal benches landed in the dead state.
+   Partial nodesets were not enough at slow_cold. The loop and supply-rejection benches now settle
+   by a transient from power-up, set every node from its end state and check that the operating
+   point's output matches the settled one within 1 mV.
+
+F-14. A 10 us supply ramp with the reference absent stopped with a time step too small.
+   The supply fixture had no decoupling, which a real rail always has. It now carries 100 nF
+   behind its 0.1 Ohm.
+
+F-15. The trim search failed to converge at -40 C in 2 of 30 mismatch samples.
+   Its supply ramp was 20 us. It is now 100 us, as in the other benches, because only the start-up
+   row fixes the ramp. A transient that ngspice aborts now fails the run.
+
+Device stress
+-------------
+
+F-16. Gates at vin see more than the kit's 3.3 V rating at 3.6 V.
+   The enable and trim buffers, the divider's on-switches and the current-limit pull-down have
+   3.6 V from gate to source at the top of the supply range. Their gate lengths follow the 0.6 um
+   (NMOS) and 0.5 um (PMOS) rule. The full list is in the device stress table.
+
+F-17. Four of 30 trim runs stopped with a time step too small.
+   In each the divider units' internal nodes, which carry only leakage, swung to absurd values
+   during the Newton iterations (the resistor model warned of more than 1e10 V). Every run now
+   carries ``rshunt=1e12``, which ties each node to ground through 1 TOhm. The 28 stored runs
+   that covered every bench and the four failures all completed with it.
