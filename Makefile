@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 BLOCKS := bias divider ilim ilim_pair
 
-.PHONY: all function test unit generated signoff pending divider blocks crossings stress
+.PHONY: all function test unit generated signoff pending divider blocks crossings stress plots
 
 all: function
 
@@ -57,3 +57,7 @@ crossings:
 # device stress over the transient benches at 3.6 V, written to doc/device_stress.rst
 stress:
 	$(PYTHON) benches/stress.py --corner fast_hot benches/function.sp benches/startup.sp benches/short.sp benches/line_reg.sp
+
+# datasheet plots at the typical corner (needs matplotlib)
+plots:
+	$(PYTHON) benches/plots.py

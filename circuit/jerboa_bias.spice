@@ -77,4 +77,8 @@ CW3 enb vss 20f
 CW4 start vss 2f
 CW5 regulate vss 2f
 CW6 nbias vss 10f
+CW7 leak1 vss 2f
+CW8 leak2 vss 2f
+CW9 leak3 vss 2f
+CW10 leak4 vss 2f
 .ends jerboa_bias

@@ -103,6 +103,9 @@ F-16. Gates at vin see more than the kit's 3.3 V rating at 3.6 V.
 
 F-17. Four of 30 trim runs stopped with a time step too small.
    In each the divider units' internal nodes, which carry only leakage, swung to absurd values
-   during the Newton iterations (the resistor model warned of more than 1e10 V). Every run now
-   carries ``rshunt=1e12``, which ties each node to ground through 1 TOhm. The 28 stored runs
-   that covered every bench and the four failures all completed with it.
+   during the Newton iterations (the resistor model warned of more than 1e10 V). With
+   ``rshunt=1e12``, which ties each node to ground through 1 TOhm, another trim run and a load
+   step failed instead, so the fault lay in the solver rather than in one node. Every run now
+   also carries ``pivrel=0.1``, which makes the sparse solver pivot for accuracy, and 2 fF wire
+   estimates sit on the start-up leaker's inner nodes. 28 stored runs of the transient benches
+   and the trim search, every earlier failure among them, complete with these settings.
