@@ -25,7 +25,7 @@ HEADER = f"""* typical corner
 .lib {MODELS}/cornerRES.lib res_typ
 .lib {MODELS}/cornerCAP.lib cap_typ
 .temp 27
-.param vdd=3.3
+.param vdd=3.3 cout=4.7e-7
 .options method=gear reltol=1e-4 rshunt=1e12
 """
 
@@ -38,6 +38,8 @@ def ngspice(folder, name, lines):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     subprocess.run(["cp", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder], check=True)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "Timestep too small" in result.stdout:
         raise RuntimeError(f"ngspice failed on {path}")
 

@@ -96,10 +96,14 @@ F-15. The trim search failed to converge at -40 C in 2 of 30 mismatch samples.
 Device stress
 -------------
 
-F-16. Gates at vin see more than the kit's 3.3 V rating at 3.6 V.
-   The enable and trim buffers, the divider's on-switches and the current-limit pull-down have
-   3.6 V from gate to source at the top of the supply range. Their gate lengths follow the 0.6 um
-   (NMOS) and 0.5 um (PMOS) rule. The full list is in the device stress table.
+F-16. Devices see up to 3.65 V at the top of the supply range, above the kit's 3.3 V.
+   ``make stress`` ran the power-up, start-up, short and line benches at fast_hot (3.6 V). In
+   them 95 of the 177 MOS devices see more than 3.3 V between some pair of terminals. VGS above
+   3.3 V occurs in the enable buffer and its clamps, the start-up leg, the pass-gate clamp and
+   the divider's switches and trim buffers, and each of these has L of at least 0.6 um (NMOS) or
+   0.5 um (PMOS). VDS above 3.3 V occurs where a device spans the rail: the pull-up sources, the
+   reference, the current-limit pair and its sinks, and the pass device with the output shorted.
+   No lv device sees more than 0.9 V. The device stress table lists every device.
 
 F-17. Four of 30 trim runs stopped with a time step too small.
    In each the divider units' internal nodes, which carry only leakage, swung to absurd values

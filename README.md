@@ -53,11 +53,44 @@ drawn yet. It is the worst case over the runs of the row, taken from `make test`
 `signoff run signoff/jerboa.toml`). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs
 passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| Output error, code 16, 0/10/20 mA (function) | at most 3% | 0.28% | 0.24% | 0.38% | bench function |
+| Start-up error, 10 us and 1 ms ramps, en raised (startup) | at most 3% | 0.15% | 0.08% | 0.26% | bench startup |
+| Error after trim, worst of 10 mismatch samples (accuracy) | at most 1.0% | 0.70% | 0.73% | 0.67% | command bench trim |
+| Untrimmed error, 3 sigma of 30 samples (stretch) | within 3% | -0.42% to 0.52% | | | bench untrimmed |
+| Undershoot, 0.2 to 20 mA in 1 us, 0.47 uF | at most 50 mV | 4.5 mV | 3.2 mV | 6.9 mV | bench load_step |
+| Load regulation, 0 to 20 mA | at most 10 mV | 5.1 mV | 3.8 mV | 7.7 mV | bench load_reg |
+| Line regulation, 3.0 to 3.6 V, 0 and 20 mA (stretch) | at most 0.5 mV/V | 0.503 mV/V (missed) | 0.373 mV/V | 0.758 mV/V (missed) | bench line_reg |
+| Phase margin, 0 to 20 mA, 0.47 and 1 uF | at least 45 deg | 59.5 deg | 51.1 deg | 68.9 deg | command bench loop |
+| DC loop gain, same cases | at least 30 dB | 43.3 dB | 46.7 dB | 35.8 dB | command bench loop |
+| PSRR at 100 kHz, 10 mA, 0.47 uF | at least 40 dB | 60.2 dB | 60.0 dB | 60.2 dB | command bench psrr |
+| Short-circuit current | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.4 mA | bench short |
+| Recovery 200 us after the short | at most 1% | 0.00% | 0.00% | 0.00% | bench short |
+| Quiescent current, no load | at most 300 uA | 268 uA | | | bench iq |
+| Second-stage current at 20 mA, 3.0 V, own temperature and 105 C (own row) | at least 20 uA | 30.1 uA | 25.8 uA | 34.8 uA | bench headroom |
+| Model against transistors | at most 2 mV | not built | | | pending |
+| Tester routine on transistors | at most 1% | not built | | | pending |
+| Tester routine over 1,000 model parts (stretch) | 0 misses | not built | | | pending |
 
 CPU time of one run of each bench, at the typical corner, on this machine:
 
-CPU_TABLE
+| Bench | Runs at a corner | CPU a run |
+|---|---|---|
+| function | 1 | 11 s |
+| startup | 1 (four parts) | 79 s |
+| loop | 8 | 11 s |
+| psrr | 1 | 9 s |
+| load_step | 1 | 10 s |
+| load_reg | 1 | 10 s |
+| line_reg | 1 | 9 s |
+| short | 1 | 13 s |
+| iq | 1 | 11 s |
+| untrimmed | 30 samples, typical only | 6 s |
+| headroom | 10 samples | 10 s |
+| trim | 10 samples | 45 s |
+
+A whole `signoff run` took 7.4 minutes on 8 cores (51 CPU-minutes), the planted fault included.
 
 ## Use
 
