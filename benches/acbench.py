@@ -4,11 +4,11 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopgain  # noqa: E402
+import spicerun  # noqa: E402
 
 SETTLE_STOP = "400u"
 MATCH_V = 1e-3
@@ -83,35 +83,15 @@ def one_figure(found, name):
     return values[0]
 
 
-def run(folder, name, lines):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"acbench: running {path}")
-    result = subprocess.run(
-        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800
-    )
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {name}.log")
-    if re.search(r"Timestep too small|simulation\(s\) aborted", log):
-        raise BenchError(f"ngspice aborted the simulation, see {name}.log")
-    return log
-
-
 def main(arguments):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
     parser.add_argument("--loop", action="store_true", help="analyse the Tian probe runs")
     options = parser.parse_args(arguments)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"acbench: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = spicerun.signoff_paths()
+    except spicerun.RunError as error:
+        print(f"acbench: {error}", file=sys.stderr)
         return 2
     parameters = [
         f".param {key[len('SIGNOFF_'):].lower()}={value}"
@@ -136,17 +116,17 @@ def main(arguments):
             ".endc",
             ".end",
         ]
-        settled = one_figure(figures(run(folder, "settle", settle)), "settled_vout_v")
+        settled = one_figure(figures(spicerun.run(folder, "settle", settle, "acbench")), "settled_vout_v")
         nodeset = [f".nodeset v({name})={value}" for name, value in read_nodeset(os.path.join(folder, "settled.ic"))]
 
         # start the small-signal deck on that state
-        log = run(folder, "small_signal", front + nodeset + [".control"] + control + [".endc", ".end"])
+        log = spicerun.run(folder, "small_signal", front + nodeset + [".control"] + control + [".endc", ".end"], "acbench")
         found = figures(log)
         op_vout = one_figure(found, "op_vout_v")
         if abs(op_vout - settled) > MATCH_V:
             raise BenchError(f"the operating point ({op_vout} V) is not the settled state ({settled} V)")
         result = loopgain.analyse(os.path.join(folder, "loop_v.dat"), os.path.join(folder, "loop_i.dat")) if options.loop else None
-    except (BenchError, loopgain.LoopDataError, OSError) as error:
+    except (BenchError, spicerun.RunError, loopgain.LoopDataError, OSError) as error:
         print(f"acbench: {error}", file=sys.stderr)
         return 1
 

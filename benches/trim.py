@@ -4,8 +4,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun  # noqa: E402
 
 TARGET = 1.2
 TRIM_TEMP = 27.0
@@ -145,29 +147,18 @@ def deck(root, header, netlist, temps, windows):
 
 
 def simulate(folder, name, text, labels):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"trim: running {path} with {len(labels)} points")
-    result = subprocess.run(
-        ["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800
-    )
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with {result.returncode}, see {name}.log")
-    if re.search(r"Timestep too small|simulation\(s\) aborted", result.stdout + result.stderr):
-        raise TrimError(f"ngspice aborted a transient, see {name}.log")
-    return parse_points(result.stdout, labels)
+    try:
+        log = spicerun.run(folder, name, text.splitlines(), "trim")
+    except spicerun.RunError as error:
+        raise TrimError(str(error)) from None
+    return parse_points(log, labels)
 
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        header, netlist, folder = spicerun.signoff_paths()
+    except spicerun.RunError as error:
+        print(f"trim: {error}", file=sys.stderr)
         return 2
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

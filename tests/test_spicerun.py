@@ -1,0 +1,56 @@
+"""ngspice run wrapper"""
+
+import os
+import stat
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import spicerun  # noqa: E402
+
+
+class RunTest(unittest.TestCase):
+    def fake(self, text, code):
+        """Put an ngspice stand-in first on PATH that prints text and exits with code."""
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "ngspice")
+        with open(path, "w") as handle:
+            handle.write(f"#!/bin/sh\ncat <<'EOF'\n{text}\nEOF\nexit {code}\n")
+        os.chmod(path, os.stat(path).st_mode | stat.S_IEXEC)
+        self.path = os.environ["PATH"]
+        os.environ["PATH"] = folder + os.pathsep + self.path
+        return folder
+
+    def tearDown(self):
+        os.environ["PATH"] = self.path
+
+    def test_clean_run(self):
+        print("spicerun: a clean run returns its log")
+        folder = self.fake("figure = 1.5", 0)
+        self.assertIn("figure = 1.5", spicerun.run(folder, "deck", ["* t", ".end"], "test"))
+        self.assertTrue(os.path.isfile(os.path.join(folder, "deck.log")))
+
+    def test_abort_and_exit_code_fail(self):
+        print("spicerun: an aborted transient or a non-zero exit must fail")
+        folder = self.fake("doAnalyses: TRAN:  Timestep too small; time = 1e-06", 0)
+        with self.assertRaises(spicerun.RunError):
+            spicerun.run(folder, "deck", ["* t", ".end"], "test")
+        os.environ["PATH"] = self.path
+        folder = self.fake("fine", 1)
+        with self.assertRaises(spicerun.RunError):
+            spicerun.run(folder, "deck", ["* t", ".end"], "test")
+
+    def test_missing_paths(self):
+        print("spicerun: missing signoff paths must fail")
+        self.path = os.environ["PATH"]
+        saved = {key: os.environ.pop(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if key in os.environ}
+        try:
+            with self.assertRaises(spicerun.RunError):
+                spicerun.signoff_paths()
+        finally:
+            os.environ.update(saved)
+
+
+if __name__ == "__main__":
+    unittest.main()
