@@ -5,6 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 BLOCKS := bias divider ilim ilim_pair
+CROSSED := $(addprefix benches/blocks/,$(addsuffix .sp,$(BLOCKS))) benches/function.sp
 
 .PHONY: all function test unit generated signoff pending divider blocks crossings stress plots
 
@@ -42,13 +43,14 @@ blocks:
 		benches/blocks/run benches/blocks/$$block.sp typical build/blocks/$$block/typical; \
 	done
 
-# block benches at every crossing of the ranges, recorded in doc/crossings.txt
+# block benches and the function bench at every crossing of the ranges, in doc/crossings.txt
 crossings:
 	@mkdir -p build/blocks
-	@: > build/blocks/crossings.txt
-	@for block in $(BLOCKS); do for corner in $(CORNERS); do \
-		echo "== $$block $$corner" >> build/blocks/crossings.txt; \
-		benches/blocks/run benches/blocks/$$block.sp $$corner build/blocks/$$block/$$corner \
+	@echo "Block benches at the crossed corners, written by make crossings from the schematic." > build/blocks/crossings.txt
+	@for deck in $(CROSSED); do for corner in $(CORNERS); do \
+		name=$$(basename $$deck .sp); \
+		echo "== $$name $$corner" >> build/blocks/crossings.txt; \
+		benches/blocks/run $$deck $$corner build/blocks/$$name/$$corner \
 			>> build/blocks/crossings.txt 2>&1 || echo "FAILED" >> build/blocks/crossings.txt; \
 	done; done
 	@cp build/blocks/crossings.txt doc/crossings.txt

@@ -1,4 +1,4 @@
-* jerboa bias reference
+* jerboa-rail bias
 
 .subckt jerboa_bias vin vss en pbias nbias tbias enb
 

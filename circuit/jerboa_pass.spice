@@ -1,4 +1,4 @@
-* Pass device and sense resistor
+* jerboa-rail pass device
 
 .subckt jerboa_pass vin sense gate vout vss
 
@@ -17,9 +17,12 @@ XRS9 vin sense vss rsil w=10u l=24.9u
 XRS10 vin sense vss rsil w=10u l=24.9u
 
 * Drive the output
+* 700 um needs about 1.25 V of VGS at 20 mA and puts only 1.2 pF on the gate, which keeps
+* the gate pole above three times crossover. Fingers are 10 um.
 XMP sense gate vout vss sg13_hv_nmos w=700u l=0.45u ng=70
 
 * Bleed the output
+* Five resistor units draw 65 uA at typical and at least 50 uA at every corner.
 XRB1 vout bleed1 vss rppd w=1u l=14u
 XRB2 bleed1 bleed2 vss rppd w=1u l=14u
 XRB3 bleed2 bleed3 vss rppd w=1u l=14u

@@ -112,4 +112,6 @@ F-17. Four of 30 trim runs stopped with a time step too small.
    step failed instead, so the fault lay in the solver rather than in one node. Every run now
    also carries ``pivrel=0.1``, which makes the sparse solver pivot for accuracy, and 2 fF wire
    estimates sit on the start-up leaker's inner nodes. 28 stored runs of the transient benches
-   and the trim search, every earlier failure among them, complete with these settings.
+   and the trim search, every earlier failure among them, complete with these settings. The
+   shunts' picoamperes move the divider's ratio by about 8 ppm in its block bench, which is
+   10 uV at the output.

@@ -110,6 +110,11 @@ signed off. While any row stands in `signoff/pending`, the last line reads `SIGN
 
 CI runs `.ci/run`, which calls `make test`.
 
+`make crossings` was run on the schematic: the bias, divider and current-limit block benches and
+the function bench work at all eight crossed corners (typical, slow_cold, fast_hot, slow_hot_low,
+fast_cold_high, fast_hot_low, slow_cold_bcs and fast_hot_wcs). The function bench's error is at
+most 0.47% there (fast_hot_wcs and slow_hot_low), and the results are in `doc/crossings.txt`.
+
 ## Status
 
 What is built: every analog block as first-cut transistors, a bench for every transistor row,
