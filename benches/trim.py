@@ -97,12 +97,11 @@ def labels_of(temps, windows):
     return [label(temp, number, window) for temp in temps for number, window in enumerate(windows)]
 
 
-def pwl(values, hold=None, edge=None, ramp=None):
+def pwl(values):
     """PWL of one level per window, ramped from zero at power-up."""
-    hold, edge, ramp = hold or HOLD, edge or EDGE, ramp or RAMP
-    points = [(0.0, 0.0), (ramp, values[0])]
+    points = [(0.0, 0.0), (RAMP, values[0])]
     for index, value in enumerate(values[1:], start=1):
-        points += [(index * hold, values[index - 1]), (index * hold + edge, value)]
+        points += [(index * HOLD, values[index - 1]), (index * HOLD + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
