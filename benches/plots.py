@@ -3,7 +3,7 @@
 
 import math
 import os
-import subprocess
+import shutil
 import sys
 
 import matplotlib
@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import acbench  # noqa: E402
 import loopgain  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "plots")
@@ -31,17 +32,9 @@ HEADER = f"""* typical corner
 
 
 def ngspice(folder, name, lines):
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"plots: running {path}")
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    subprocess.run(["cp", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder], check=True)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, env=environment, capture_output=True, text=True)
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Timestep too small" in result.stdout:
-        raise RuntimeError(f"ngspice failed on {path}")
+    os.environ["PDK"] = "ihp-sg13g2"
+    shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
+    spicerun.run(folder, name, lines, "plots")
 
 
 def waveform(deck, vectors, name):
@@ -74,7 +67,7 @@ def loop_curves(iload, cout):
         handle.write("* cells come from the deck's own includes\n")
     os.environ.update(SIGNOFF_HEADER=header, SIGNOFF_NETLIST=netlist, SIGNOFF_DIR=folder,
                       SIGNOFF_ILOAD=str(iload), SIGNOFF_COUT=str(cout), PDK="ihp-sg13g2")
-    subprocess.run(["cp", os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder], check=True)
+    shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
     if acbench.main([os.path.join(ROOT, "benches", "loop.sp"), "--loop"]) != 0:
         raise RuntimeError("the loop bench failed")
     frequency, (v1, i1, _, _, _) = loopgain.read_columns(os.path.join(folder, "loop_v.dat"), 5)

@@ -162,7 +162,7 @@ def main(arguments):
             with open(os.path.join(ROOT, "circuit", name + ".spice")) as handle:
                 text += "\n" + handle.read()
         subckts = parse_subckts(text)
-        runs = []
+        runs, models = [], {}
         for deck in options.decks:
             circuit, transient = stress_deck(deck)
             dut = [split_instance(line.split()) for line in circuit if line.lower().startswith("x")]
@@ -192,7 +192,7 @@ def main(arguments):
             # each instance of the regulator counts as one part
             for name, _ in dut:
                 runs.append({path[len(name) + 1:]: found[path] for path, _, _ in devices if path.startswith(name + ".")})
-        models = {path[len(dut[0][0]) + 1:]: kind for path, kind, _ in flatten(subckts, "jerboa_ldo", dut[0][0], dut[0][1])}
+                models.update({path[len(name) + 1:]: kind for path, kind, _ in devices if path.startswith(name + ".")})
     except (StressError, acbench.BenchError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
