@@ -166,7 +166,7 @@ Device stress
 -------------
 
 At 3.6 V, 95 of the 177 MOS devices see more than the kit's 3.3 V rating between some pair of
-terminals, at most 3.65 V (``make stress``, fast_hot, schematic). Every device whose gate can
+terminals, at most 3.68 V (``make stress``, fast_hot, schematic). Every device whose gate can
 swing to vin has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). No lv device sees more than
 0.9 V. The device stress table lists each device.
 

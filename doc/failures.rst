@@ -96,7 +96,7 @@ F-15. The trim search failed to converge at -40 C in 2 of 30 mismatch samples.
 Device stress
 -------------
 
-F-16. Devices see up to 3.65 V at the top of the supply range, above the kit's 3.3 V.
+F-16. Devices see up to 3.68 V at the top of the supply range, above the kit's 3.3 V.
    ``make stress`` ran the power-up, start-up, short and line benches at fast_hot (3.6 V). In
    them 95 of the 177 MOS devices see more than 3.3 V between some pair of terminals. VGS above
    3.3 V occurs in the enable buffer and its clamps, the start-up leg, the pass-gate clamp and
