@@ -90,7 +90,7 @@ CPU time of one run of each bench, at the typical corner, on this machine:
 | headroom | 10 samples | 10 s |
 | trim | 10 samples | 45 s |
 
-The whole of `.ci/run` took 360 to 384 s on 8 cores in two clean-clone runs, the planted fault included.
+The whole of `.ci/run` took 360 to 426 s on 8 cores in three clean-clone runs, the planted fault included.
 
 ## Use
 
