@@ -2,21 +2,24 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# the kit's PCells need a Python with the klayout module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT := build/gds/jerboa_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 BLOCKS := bias divider ilim ilim_pair
 CROSSED := $(addprefix benches/blocks/,$(addsuffix .sp,$(BLOCKS))) benches/function.sp
 
-.PHONY: all function test unit generated signoff pending divider blocks crossings stress plots
+.PHONY: all function test unit generated layout rules picture signoff pending divider blocks crossings stress plots
 
 all: function
 
 # function bench at the typical corner
-function:
+function: layout
 	$(SIGNOFF) sim signoff/jerboa.toml function --corner typical
 
 # everything CI runs
-test: unit generated signoff pending
+test: unit generated layout rules signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -24,7 +27,19 @@ unit:
 generated:
 	$(PYTHON) circuit/make_divider.py --check
 
-signoff:
+# draw the core
+layout:
+	$(KLAYOUT_PYTHON) layout/jerboa_core.py $(LAYOUT)
+
+# measure LU.b and the wide-line spacings on the drawn core
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUT)
+
+# picture of the drawn core for the datasheet
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/core_layout.png
+
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
@@ -44,13 +59,17 @@ blocks:
 	done
 
 # block benches and the function bench at every crossing of the ranges, in doc/crossings.txt
-crossings:
+# The block benches simulate their schematic blocks; the function bench the extracted core.
+crossings: layout
 	@mkdir -p build/blocks
-	@echo "Block benches at the crossed corners, written by make crossings from the schematic." > build/blocks/crossings.txt
+	$(SIGNOFF) extract signoff/jerboa_core.toml jerboa_core
+	@echo "Block benches at the crossed corners, written by make crossings. The block benches" > build/blocks/crossings.txt
+	@echo "simulate their schematic blocks; the function bench simulates the extracted core." >> build/blocks/crossings.txt
 	@for deck in $(CROSSED); do for corner in $(CORNERS); do \
 		name=$$(basename $$deck .sp); \
+		core=$$([ $$name = function ] && echo build/extracted/jerboa_core.spice || true); \
 		echo "== $$name $$corner" >> build/blocks/crossings.txt; \
-		benches/blocks/run $$deck $$corner build/blocks/$$name/$$corner \
+		CORE_NETLIST=$$core benches/blocks/run $$deck $$corner build/blocks/$$name/$$corner \
 			>> build/blocks/crossings.txt 2>&1 || echo "FAILED" >> build/blocks/crossings.txt; \
 	done; done
 	@cp build/blocks/crossings.txt doc/crossings.txt

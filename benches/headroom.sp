@@ -14,32 +14,48 @@ Vload load_set 0 pwl(0 0 250u 0 260u 20m)
 Xload vout 0 load_set electronic_load
 Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
-* sum the 16 second-stage units
-.save v(vout) v(vin) v(xdut.gate)
-.save @n.xdut.xcore.xea.xm7a.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7b.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7c.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7d.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7e.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7f.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7g.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7h.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7i.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7j.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7k.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7l.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7m.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7n.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7o.nsg13_hv_nmos[ids] @n.xdut.xcore.xea.xm7p.nsg13_hv_nmos[ids]
+* replica of the 16 second-stage units
+* Extraction renumbers the core's devices, so the stage current is read from the nets
+* tdiode and gate, whose names survive (the extracted core calls tdiode xea_tdiode, so
+* this bench runs on the drawn core only). After each transient the replica is biased at
+* their settled voltages and solved in an operating point, where the supply is at its
+* time-zero value of 0 V. The replica carries no mismatch.
+Vreplica_gate replica_gate 0 dc 0
+Vreplica_drain replica_drain 0 dc 0
+Xreplica replica_drain replica_gate 0 0 sg13_hv_nmos w=2u l=0.5u m=16 mm_ok=0
+
+.save v(vout) v(vin) v(xdut.gate) v(xdut.xcore.xea_tdiode) i(vreplica_drain)
 
 .control
 set num_threads=1
 
-* run at the corner's temperature, then at 105 C
+* run at the corner's temperature
 tran 1u 450u uic
-let stage = @n.xdut.xcore.xea.xm7a.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7b.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7c.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7d.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7e.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7f.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7g.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7h.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7i.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7j.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7k.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7l.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7m.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7n.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7o.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7p.nsg13_hv_nmos[ids]
-meas tran stage_current avg stage from=400u to=450u
+meas tran diode_v avg v(xdut.xcore.xea_tdiode) from=400u to=450u
+meas tran gate_v avg v(xdut.gate) from=400u to=450u
 let room_v = v(vin) - v(xdut.gate)
 meas tran room avg room_v from=400u to=450u
 meas tran vout_low avg v(vout) from=400u to=450u
-let cs_current_ua = 1e6 * stage_current
-echo "cs_current_ua = $&cs_current_ua"
 echo "pullup_room_v = $&room"
+alter vreplica_gate dc = $&diode_v
+alter vreplica_drain dc = $&gate_v
+op
+let cs_current_ua = -1e6 * i(vreplica_drain)
+echo "cs_current_ua = $&cs_current_ua"
+
+* run again at 105 C
 option temp=105
 tran 1u 450u uic
-let stage = @n.xdut.xcore.xea.xm7a.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7b.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7c.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7d.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7e.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7f.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7g.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7h.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7i.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7j.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7k.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7l.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7m.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7n.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7o.nsg13_hv_nmos[ids] + @n.xdut.xcore.xea.xm7p.nsg13_hv_nmos[ids]
-meas tran stage_current avg stage from=400u to=450u
+meas tran diode_v avg v(xdut.xcore.xea_tdiode) from=400u to=450u
+meas tran gate_v avg v(xdut.gate) from=400u to=450u
 let room_v = v(vin) - v(xdut.gate)
 meas tran room avg room_v from=400u to=450u
 meas tran vout_low_hot avg v(vout) from=400u to=450u
-let cs_current_ua = 1e6 * stage_current
-echo "cs_current_ua = $&cs_current_ua"
 echo "pullup_room_v = $&room"
+alter vreplica_gate dc = $&diode_v
+alter vreplica_drain dc = $&gate_v
+op
+let cs_current_ua = -1e6 * i(vreplica_drain)
+echo "cs_current_ua = $&cs_current_ua"
 .endc
 .end

@@ -12,7 +12,7 @@ import spicerun  # noqa: E402
 TARGET = 1.2
 TRIM_TEMP = 27.0
 TRIM_VIN = 3.3
-TRIM_LOAD = 0.5e-3
+TRIM_LOAD = 4.5e-3
 PROBE_CODES = (8, 24)
 LOADS = (0.0, TRIM_LOAD, 20e-3)
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -22,6 +22,7 @@ HOLD = 200e-6
 SETTLE = 50e-6
 EDGE = 1e-6
 RAMP = 100e-6
+LOAD_RISE = 10e-6
 STEP = 1e-6
 REPRODUCE_V = 20e-6
 
@@ -97,9 +98,9 @@ def labels_of(temps, windows):
     return [label(temp, number, window) for temp in temps for number, window in enumerate(windows)]
 
 
-def pwl(values):
-    """PWL of one level per window, ramped from zero at power-up."""
-    points = [(0.0, 0.0), (RAMP, values[0])]
+def pwl(values, start=0.0, rise=RAMP):
+    """PWL of one level per window, ramped from zero between start and start + rise."""
+    points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(start + rise, values[0])]
     for index, value in enumerate(values[1:], start=1):
         points += [(index * HOLD, values[index - 1]), (index * HOLD + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
@@ -109,7 +110,8 @@ def deck(root, header, netlist, temps, windows):
     """Deck with one transient from power-up at each temperature.
 
     Each window (code, vin, load) is held for HOLD, and the output is averaged
-    over the last SETTLE of it.
+    over the last SETTLE of it. The load is applied once the supply is up, as on
+    the tester.
     """
     supply = [vin for _, vin, _ in windows]
     lines = [
@@ -124,7 +126,7 @@ def deck(root, header, netlist, temps, windows):
         "Xref vref 0 reference",
         "Ren vin en 1k",
         "Xcap vout 0 output_cap cout=0.47u",
-        f"Vload load_set 0 {pwl([load for _, _, load in windows])}",
+        f"Vload load_set 0 {pwl([load for _, _, load in windows], RAMP, LOAD_RISE)}",
         "Xload vout 0 load_set electronic_load",
         "Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo",
     ]

@@ -7,7 +7,7 @@ Xref vref 0 reference
 Ren vin en 1k
 Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
-Vload load_set 0 0.5m
+Vload load_set 0 4.5m
 Xload vout 0 load_set electronic_load
 Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 

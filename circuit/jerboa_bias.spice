@@ -3,12 +3,17 @@
 .subckt jerboa_bias vin vss en pbias nbias tbias enb
 
 * set the current by VGS over R
+* XM1's VGS of about 0.9 V across the string sets 9.8 uA at typical.
+* XM1 is an hv NMOS like the pass device, so the gate drive follows its threshold.
 XM1 regulate nbias vss vss sg13_hv_nmos w=2u l=1u
 XM2 pbias regulate nbias vss sg13_hv_nmos w=2u l=1u
+* The PMOS units are the pull-up units of the amplifier, so every copy is one to one.
+* L = 2 um for matching and output resistance, at 0.2 V of overdrive.
 XMP1 pbias pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XMP2 regulate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 
 * build the reference resistor
+* 25 units of about 3.7 kOhm, the unit of R_L too, so that I_P times R_L follows a VGS.
 XR1 nbias rref1 vss rppd w=1u l=14u
 XR2 rref1 rref2 vss rppd w=1u l=14u
 XR3 rref2 rref3 vss rppd w=1u l=14u
@@ -36,10 +41,12 @@ XR24 rref23 rref24 vss rppd w=1u l=14u
 XR25 rref24 vss vss rppd w=1u l=14u
 
 * copy to the lv tail diode
+* XMT is one tail unit, so each of the three tail units carries the 10 uA again.
 XMP3 tbias pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XMT tbias tbias vss vss sg13_lv_nmos w=4u l=2u
 
 * decouple pbias to vin
+* 0.38 pF holds the pull-up's VSG through supply steps.
 XC1 pbias vin cap_cmim w=16u l=16u
 
 * start the reference
@@ -51,11 +58,15 @@ XMS2 leak2 disable leak1 vin sg13_hv_pmos w=0.3u l=10u
 XMS3 leak3 disable leak2 vin sg13_hv_pmos w=0.3u l=10u
 XMS4 leak4 disable leak3 vin sg13_hv_pmos w=0.3u l=10u
 XMS5 start disable leak4 vin sg13_hv_pmos w=0.3u l=10u
+* XMS11 copies the reference, so once it runs it sinks the 0.6 uA leaker and start falls.
+* XMS12 is 10 um long to inject only a few microamperes into pbias while start is high.
 XMS11 start nbias vss vss sg13_hv_nmos w=2u l=1u
 XMS12 pbias start vss vss sg13_hv_nmos w=1u l=10u
 XMS13 start disable vss vss sg13_hv_nmos w=1u l=0.6u
 
 * buffer the enable pin
+* Gates see the pin's full swing, so L is at least 0.5 um (PMOS) and 0.6 um (NMOS).
+* The last stage is twice as wide because enb drives the pass-gate clamp.
 XME1 disable en vin vin sg13_hv_pmos w=2u l=0.5u
 XME2 disable en vss vss sg13_hv_nmos w=1u l=0.6u
 XME3 enable disable vin vin sg13_hv_pmos w=2u l=0.5u
@@ -64,21 +75,11 @@ XME5 enb enable vin vin sg13_hv_pmos w=4u l=0.5u
 XME6 enb enable vss vss sg13_hv_nmos w=2u l=0.6u
 
 * clamp the outputs when disabled
+* Minimum widths, since each clamp only holds a node at a rail.
 * XMD3 holds regulate low, otherwise XM2 would conduct from the clamped pbias into nbias.
 XMD1 pbias enable vin vin sg13_hv_pmos w=2u l=0.5u
 XMD2 nbias disable vss vss sg13_hv_nmos w=1u l=0.6u
 XMD3 regulate disable vss vss sg13_hv_nmos w=1u l=0.6u
 XMD4 tbias disable vss vss sg13_hv_nmos w=1u l=0.6u
 
-* wire load estimates
-CW1 disable vss 5f
-CW2 enable vss 5f
-CW3 enb vss 20f
-CW4 start vss 2f
-CW5 regulate vss 2f
-CW6 nbias vss 10f
-CW7 leak1 vss 2f
-CW8 leak2 vss 2f
-CW9 leak3 vss 2f
-CW10 leak4 vss 2f
 .ends jerboa_bias

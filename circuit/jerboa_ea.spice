@@ -9,6 +9,7 @@ XM2A v1 fb tail vss sg13_lv_nmos w=8u l=2u
 XM2B v1 fb tail vss sg13_lv_nmos w=8u l=2u
 
 * tail, three units of 10 uA
+* Each unit is the bias block's tail diode, 4u/2u, so the copies are one to one.
 XMT1 tail tbias vss vss sg13_lv_nmos w=4u l=2u
 XMT2 tail tbias vss vss sg13_lv_nmos w=4u l=2u
 XMT3 tail tbias vss vss sg13_lv_nmos w=4u l=2u
@@ -28,6 +29,7 @@ XM4B v1 d1 vout vout sg13_lv_pmos w=16u l=1u ng=2
 XM5 tdiode v1 vout vout sg13_lv_pmos w=8u l=1u
 
 * hv mirror 1 to 16 into the gate
+* 2u/0.5u units in moderate inversion, so 16 of them sink up to 200 uA from the gate.
 XM6 tdiode tdiode vss vss sg13_hv_nmos w=2u l=0.5u
 XM7A gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
 XM7B gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
@@ -47,6 +49,8 @@ XM7O gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
 XM7P gate tdiode vss vss sg13_hv_nmos w=2u l=0.5u
 
 * pull-up I_P, 22 units of 10 uA
+* One to one with the bias PMOS. 22 units leave at least 20 uA in the second stage at 20 mA,
+* 3.0 V and 105 C with mismatch, and keep the quiescent current under 300 uA.
 XMP1 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XMP2 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XMP3 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
@@ -71,14 +75,12 @@ XMP21 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XMP22 gate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 
 * R_L from gate to vout, two resistor units
+* 7.4 kOhm. I_P can lift the gate 1.6 V above the output, against the pass device's 1.1 V
+* of VGS at 20 mA at typical.
 XRL1 gate rload vss rppd w=1u l=14u
 XRL2 rload vout vss rppd w=1u l=14u
 
 * gate clamp while disabled
 XMOFF gate enb vss vss sg13_hv_nmos w=2u l=0.6u
 
-* wire load estimates
-CW1 v1 vss 5f
-CW2 tdiode vss 10f
-CW3 gate vss 20f
 .ends jerboa_ea

@@ -6,20 +6,21 @@
 * Every PMOS of the pair sits in its own n-well tied to its own source,
 * so the threshold carries no body effect. 600 um keeps the unit at an inversion
 * coefficient of 0.04 or less at 2.5 uA, and L = 1 um keeps DIBL between the sides small.
-XMP1 trip pg vin vin sg13_hv_pmos w=600u l=1u ng=60
+XMP1 trip pg vin vin sg13_hv_pmos w=600u l=1u ng=24
 
 * Compare eight units at sense
-XMP2 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP3 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP4 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP5 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP6 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP7 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP8 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
-XMP9 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=60
+XMP2 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP3 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP4 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP5 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP6 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP7 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP8 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
+XMP9 pg pg sense sense sg13_hv_pmos w=600u l=1u ng=24
 
 * Sink the diode side
-* Four NMOS units in series sink about 2.5 uA each side.
+* Four units of the reference device's size in series, on the reference's gate voltage,
+* copy about a quarter of its current, 2.3 uA at typical, into each side.
 XMN1 pg nbias sink1a vss sg13_hv_nmos w=2u l=1u
 XMN2 sink1a nbias sink1b vss sg13_hv_nmos w=2u l=1u
 XMN3 sink1b nbias sink1c vss sg13_hv_nmos w=2u l=1u
