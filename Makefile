@@ -79,6 +79,7 @@ crossings: layout
 stress:
 	$(PYTHON) benches/stress.py --corner fast_hot benches/function.sp benches/startup.sp benches/short.sp benches/line_reg.sp
 
-# datasheet plots at the typical corner (needs matplotlib)
-plots:
+# datasheet plots at the typical corner, extracted core (needs matplotlib)
+plots: layout
+	$(SIGNOFF) extract signoff/jerboa_core.toml jerboa_core
 	$(PYTHON) benches/plots.py

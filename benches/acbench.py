@@ -116,7 +116,7 @@ def main(arguments):
             ".endc",
             ".end",
         ]
-        settled = one_figure(figures(spicerun.run(folder, "settle", settle, "acbench")), "settled_vout_v")
+        settled = one_figure(figures(spicerun.run(folder, "settle", settle, "acbench", spicerun.RETRY_STEPS)), "settled_vout_v")
         nodeset = [f".nodeset v({name})={value}" for name, value in read_nodeset(os.path.join(folder, "settled.ic"))]
 
         # start the small-signal deck on that state

@@ -20,6 +20,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "plots")
 DOC = os.path.join(ROOT, "doc")
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+# The extracted core comes first, because ngspice keeps the first definition of a subcircuit.
 HEADER = f"""* typical corner
 .lib {MODELS}/cornerMOSlv.lib mos_tt
 .lib {MODELS}/cornerMOShv.lib mos_tt
@@ -27,8 +28,10 @@ HEADER = f"""* typical corner
 .lib {MODELS}/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=3.3 cout=4.7e-7
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 pivrel=0.1 abstol=1e-10 vntol=1e-5
+.include {ROOT}/build/extracted/jerboa_core.spice
 """
+
 
 
 def ngspice(folder, name, lines):
@@ -87,6 +90,9 @@ def loop_curves(iload, cout):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
+    if not os.path.isfile(os.path.join(ROOT, "build", "extracted", "jerboa_core.spice")):
+        print("plots: no extracted core, run make plots", file=sys.stderr)
+        return 1
 
     # start-up and load steps
     time, (vin, vout) = waveform("function.sp", ["v(vin)", "v(vout)"], "function")
@@ -98,7 +104,7 @@ def main():
         axis.text(start + 10, 2.0, label, fontsize=8)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Power-up and load steps, code 16, typical (schematic, bench function)", fontsize=9)
+    axis.set_title("Power-up and load steps, code 16, typical (extracted core, bench function)", fontsize=9)
     axis.legend(loc="right")
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, "startup_typical.png"), dpi=100)
@@ -116,7 +122,7 @@ def main():
     angle.set_ylabel("phase (deg)")
     angle.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=8)
-    magnitude.set_title("Loop gain, Tian probe at fb, typical (schematic, bench loop)", fontsize=9)
+    magnitude.set_title("Loop gain, Tian probe at fb, typical (extracted core, bench loop)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, "loop_typical.png"), dpi=100)
 
@@ -127,7 +133,7 @@ def main():
     axis.plot([t * 1e6 for t, _ in window], [v * 1e3 for _, v in window])
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (mV)")
-    axis.set_title("0.2 to 20 mA and back, 1 us edges, 0.47 uF, typical (schematic, bench load_step)", fontsize=9)
+    axis.set_title("0.2 to 20 mA and back, 1 us edges, 0.47 uF, typical (extracted core, bench load_step)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, "load_step_typical.png"), dpi=100)
 
@@ -137,7 +143,7 @@ def main():
     axis.plot([t * 1e6 for t in time], vout, label="vout (V)")
     axis.plot([t * 1e6 for t in time], [i * 10 for i in current], label="output current (A x 10)")
     axis.set_xlabel("time (us)")
-    axis.set_title("Output short of 0.1 Ohm from 300 to 600 us, typical (schematic, bench short)", fontsize=9)
+    axis.set_title("Output short of 0.1 Ohm from 300 to 600 us, typical (extracted core, bench short)", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(DOC, "short_typical.png"), dpi=100)

@@ -18,8 +18,8 @@ LOADS = (0.0, TRIM_LOAD, 20e-3)
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPS = (-40.0, 27.0, 105.0)
 VALID = (1.0, 1.45)
-HOLD = 200e-6
-SETTLE = 50e-6
+HOLD = 100e-6
+SETTLE = 30e-6
 EDGE = 1e-6
 RAMP = 100e-6
 LOAD_RISE = 10e-6
@@ -98,19 +98,24 @@ def labels_of(temps, windows):
     return [label(temp, number, window) for temp in temps for number, window in enumerate(windows)]
 
 
+def window_end(number):
+    """End of window number; the first window also holds the power-up ramp."""
+    return RAMP + (number + 1) * HOLD
+
+
 def pwl(values, start=0.0, rise=RAMP):
     """PWL of one level per window, ramped from zero between start and start + rise."""
     points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(start + rise, values[0])]
     for index, value in enumerate(values[1:], start=1):
-        points += [(index * HOLD, values[index - 1]), (index * HOLD + EDGE, value)]
+        points += [(window_end(index - 1), values[index - 1]), (window_end(index - 1) + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
 def deck(root, header, netlist, temps, windows):
     """Deck with one transient from power-up at each temperature.
 
-    Each window (code, vin, load) is held for HOLD, and the output is averaged
-    over the last SETTLE of it. The load is applied once the supply is up, as on
+    Each window (code, vin, load) is held for HOLD after the power-up ramp, and the
+    output is averaged over the last SETTLE of it. The load is applied once the supply is up, as on
     the tester.
     """
     supply = [vin for _, vin, _ in windows]
@@ -135,9 +140,9 @@ def deck(root, header, netlist, temps, windows):
         lines += [f"Vtrim{index} pin{index} 0 {pwl(levels)}", f"Rtrim{index} pin{index} trim{index} 1k"]
     lines += [".save v(vout)", ".control", "set num_threads=1"]
     for temp in temps:
-        lines += [f"option temp={temp:g}", f"tran {STEP:g} {len(windows) * HOLD:.9g} uic"]
+        lines += [f"option temp={temp:g}", f"tran {STEP:g} {window_end(len(windows) - 1):.9g} uic"]
         for number, window in enumerate(windows):
-            finish = (number + 1) * HOLD
+            finish = window_end(number)
             lines += [
                 f"meas tran vo avg v(vout) from={finish - SETTLE:.9g} to={finish:.9g}",
                 f"echo \"trim_point {label(temp, number, window)} $&vo\"",
@@ -149,7 +154,7 @@ def deck(root, header, netlist, temps, windows):
 
 def simulate(folder, name, text, labels):
     try:
-        log = spicerun.run(folder, name, text.splitlines(), "trim")
+        log = spicerun.run(folder, name, text.splitlines(), "trim", spicerun.RETRY_STEPS)
     except spicerun.RunError as error:
         raise TrimError(str(error)) from None
     return parse_points(log, labels)

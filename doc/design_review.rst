@@ -100,7 +100,56 @@ Findings
      - blocks a release
      - The core layout must come with a short klayout.db script of its own that reads the
        finished GDS, measures both rules on all shapes and fails on a violation.
-     - Not built yet. The layout and its rule script stand in the pending list.
+     - ``make rules`` runs ``layout/rules.py`` on the drawn core in every ``make test``, and
+       ``tests/test_rules.py`` checks it on drawn cases.
 
 One reviewer claim was checked and not taken: the untrimmed_3sigma row runs its 30 samples at the
 typical corner only, because the row has samples and no corners.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every binding row met on the schematic, was reviewed again by a reviewer who
+had only the specification, the plan and the netlists and ran no simulation. The findings were
+checked against the files of that cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR2-1
+     - The gate_drive row summed the currents of the 16 second-stage devices by their names inside
+       the core. The extracted core renumbers its devices, so the row would lose its figure once
+       the core is drawn.
+     - blocks the layout
+     - The bench reads the settled voltages of the nets ``xea_tdiode`` and ``gate``, which keep
+       their names after extraction, and solves a mismatch-free replica of the 16 units at those
+       voltages. A copy of the bench that also summed the device currents was run once on the
+       schematic at slow_cold with 10 samples. The replica read -4.3% to +3.4% from the sum, and
+       25.6 uA against 25.8 uA in the worst sample.
+     - ``headroom`` (gate_drive row, extracted core).
+   * - DR2-2
+     - The 0.5 mA trim load sat 1.5 mV above the middle of the 0 and 20 mA outputs at typical and
+       2.4 mV at fast_hot, which spent accuracy margin on the 20 mA side.
+     - risks accuracy
+     - The tester condition is now 4.5 mA, in the trim search and the untrimmed bench alike (F-23).
+     - ``load_reg`` prints ``midpoint_load_ma`` and ``trim_load_offset_mv`` at every corner.
+       ``trim`` (accuracy row) and ``untrimmed``.
+   * - DR2-3
+     - No binding row sees a slip in the tester routine, because codes 14 to 18 all pass the 1%
+       row for the nominal part.
+     - risks the production trim
+     - A self-checking bench of the routine around the model, with parts near half codes, that
+       fails whenever the chosen code is not the nearest one.
+     - Not built yet. The model and the tester routine stand in the pending list.
+   * - DR2-4
+     - The 1,000-part model run cannot read spreads measured by other benches, and measuring them
+       inside the run costs far more CPU time than planned.
+     - breaks the CPU plan
+     - A committed table of part spreads with its generator and the run it came from.
+     - Not built yet. The model run stands in the pending list.

@@ -115,3 +115,54 @@ F-17. Four of 30 trim runs stopped with a time step too small.
    and the trim search, every earlier failure among them, complete with these settings. The
    shunts' picoamperes move the divider's ratio by about 8 ppm in its block bench, which is
    10 uV at the output.
+
+Core layout
+-----------
+
+F-18. The extracted core tripled the simulation time.
+   Magic extracts every finger as its own device, so the current-limit pair's 60 fingers of
+   10 um a unit became 540 devices, and one trim run took 135 s instead of 45 s. The pair units
+   are now 24 fingers of 25 um (``w=600u l=1u ng=24``), which the short bench puts within
+   0.03 mA of the 60-finger limit at the three corners (schematic). Each unit sits in a ring of
+   n-well tie, because a 25 um finger with a tie at one end only would leave P+ more than 20 um
+   from the tie (LU.a).
+
+F-19. Power-ups of the extracted core stopped with a time step too small.
+   Ten of thirty trim runs, two of twenty-four loop runs and the short and load-step benches
+   at slow_cold stopped at 0.5 to 1 V of supply ("trouble with node vin"), while the reference
+   ignites and the enable and trim buffers switch in subthreshold. In the runs examined, the
+   stop followed a step of 0.5 to 1 us in which the start-up leaker's nodes (0.1 fF each, on
+   shared diffusion), the trim buffers or pbias moved far from a run with 50 ns steps. Looser
+   tolerances (``abstol=1e-10`` and ``vntol=1e-5``, kept), more Newton iterations, a larger
+   gmin, other integration orders and methods, other pivot and shunt values, a 1 fF capacitor
+   on every node and steps held to 0.5 us each cured some runs and broke others. Backward Euler
+   cured all five runs tried at 5.5 times the CPU time. Every transient bench now runs through
+   ``benches/tranbench.py`` or its own command, which repeats a run that stops with steps of at
+   most 0.5 us and then 0.2 us and says so in its log. In a trim run all 33 outputs read the
+   same to 10 uV with 1 us and 0.5 us steps.
+
+F-20. The gate-drive row read zero on the extracted core.
+   The bench first copied the hv mirror's nets into a replica with controlled sources. signoff
+   renames no node on a netlist line, and ngspice made the schematic's node name into a new,
+   unconnected node, so the replica read picoamperes and the measure did not fail. The bench now
+   measures the settled voltages of ``xea_tdiode`` and the gate in the control block, where a
+   wrong name fails the measure, and solves the replica at those voltages in an operating point.
+
+F-21. The amplifier's v1 carries more capacitance than the schematic estimated.
+   Extraction gives about 6.3 fF on v1 against the 5 fF estimate, most of it from the device
+   strips and gates, because the transconductor already sits at the end of the mirror row.
+   The phase-margin row is judged on the extracted core with this load.
+
+F-22. The current-limit wells failed NW.e1.
+   Inside thick gate oxide the kit needs 0.62 um of n-well beyond an n-well tie, not the 0.31 um
+   that suffices for thin oxide. The pair units' wells now carry the wider margin.
+
+Trim
+----
+
+F-23. The 0.5 mA trim load sat 1.5 to 2.4 mV above the middle of the output.
+   Most of the load regulation lies between no load and a few milliamperes, so a part trimmed at
+   0.5 mA lands high in the middle of its range. ``load_reg`` now steps through 3.5 to 5.5 mA and
+   prints the load whose output is the middle of 0 and 20 mA: 4.60 mA at typical, 4.19 mA at
+   slow_cold and 4.99 mA at fast_hot (schematic). The trim search and the untrimmed bench now
+   load the output with 4.5 mA, which sits 0.02 mV, -0.06 mV and 0.17 mV from the middle there.
