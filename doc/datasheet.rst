@@ -5,10 +5,11 @@ jerboa-rail is a linear regulator hard macro for IHP SG13G2. It makes a trimmed 
 for analog cores from the 3.0 to 3.6 V I/O rail, at loads of 0 to 20 mA, with an external 0.47 to
 1 uF ceramic capacitor. You supply the 0.90 V reference, the enable and a 5-bit trim code.
 
-Every figure in this datasheet comes from the schematic with estimated wire loads, at the corners
-typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs
-passives, 3.6 V, 105 C). The run that made each figure is named beside it. No figure comes from
-an extracted layout or from the real-number model yet, because neither exists.
+Every electrical figure in this datasheet simulates the extracted core (bias, error amplifier and
+current-limit sense, drawn) with the schematic pass device and divider and their estimated wire
+loads, at the corners typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and
+fast_hot (ff, bcs passives, 3.6 V, 105 C), unless it says otherwise. The run that made each
+figure is named beside it. No figure comes from the real-number model, which is not built yet.
 
 Operation
 ---------
@@ -81,15 +82,15 @@ Electrical characteristics
      - 0.38%
      - bench function
    * - Error after trim
-     - trimmed at 27 C, 3.3 V, 0.5 mA; read over 0 to 20 mA, 3.0 to 3.6 V, -40 to 105 C;
+     - trimmed at 27 C, 3.3 V, 4.5 mA; read over 0 to 20 mA, 3.0 to 3.6 V, -40 to 105 C;
        worst of 10 mismatch samples
-     - 0.70%
-     - 0.73%
-     - 0.67%
+     - 0.53%
+     - 0.56%
+     - 0.51%
      - command bench trim
    * - Untrimmed error, mean and 3 sigma
-     - code 16, 0.5 mA, 30 mismatch samples
-     - -0.42% to 0.52%
+     - code 16, 4.5 mA, 30 mismatch samples
+     - -0.50% to 0.32%
      -
      -
      - bench untrimmed
@@ -102,20 +103,20 @@ Electrical characteristics
    * - Line regulation
      - 3.0 to 3.6 V, worst of 0 and 20 mA
      - 0.503 mV/V
-     - 0.373 mV/V
-     - 0.758 mV/V
+     - 0.372 mV/V
+     - 0.757 mV/V
      - bench line_reg
    * - Undershoot
      - 0.2 to 20 mA in 1 us, 0.47 uF
      - 4.5 mV
      - 3.2 mV
-     - 6.9 mV
+     - 6.8 mV
      - bench load_step
    * - Phase margin, least
      - 0, 0.2, 2 and 20 mA with 0.47 and 1 uF
-     - 59.5 deg
-     - 51.1 deg
-     - 68.9 deg
+     - 60.6 deg
+     - 52.2 deg
+     - 70.1 deg
      - command bench loop
    * - DC loop gain, least
      - same cases
@@ -148,7 +149,7 @@ Electrical characteristics
      - 0.26%
      - bench startup
 
-With the reference absent the output parks at about 0.91 V (typical, bench startup, printed as
+With the reference absent the output parks at about 0.80 V (typical, bench startup, printed as
 ``vref_late_park_v``) and rises to 1.200 V when the reference arrives. The en-low supply current
 is printed at each corner by bench iq as ``iq_off_ua``.
 
@@ -157,7 +158,7 @@ The line regulation misses the stretch goal of 0.5 mV/V at typical and fast_hot.
 Trim
 ----
 
-The tester measures the output at codes 8 and 24 at 27 C, 3.3 V and 0.5 mA, interpolates 1/VOUT
+The tester measures the output at codes 8 and 24 at 27 C, 3.3 V and 4.5 mA, interpolates 1/VOUT
 (which is linear in the code) to 1.200 V, and applies the nearest code. The trim search in
 ``benches/trim.py`` does this on the transistors for the accuracy row. The SystemVerilog tester
 routine and the real-number model are not built yet.
@@ -166,9 +167,23 @@ Device stress
 -------------
 
 At 3.6 V, 95 of the 177 MOS devices see more than the kit's 3.3 V rating between some pair of
-terminals, at most 3.68 V (``make stress``, fast_hot, schematic). Every device whose gate can
+terminals, at most 3.68 V (``make stress``, fast_hot, schematic with the first-cut current-limit
+pair of 60 fingers; it was not run again on the drawn core). Every device whose gate can
 swing to vin has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). No lv device sees more than
 0.9 V. The device stress table lists each device.
+
+Layout
+------
+
+The core is drawn by ``make layout`` (``layout/jerboa_core.py``), 367 um by 129 um. From the
+left: the bias group with the 25-unit PMOS array and the resistor row, the amplifier with its
+common-centroid input pair, and the 3 by 3 current-limit array beside its 3 pF capacitor. The
+ports sit on Metal4 tracks along the top edge. The core has no DRC item and matches its
+schematic in LVS (``signoff run signoff/jerboa_core.toml``). ``make rules`` measures N+ active
+at most 8.2 um from a substrate tie (LU.b, 20 um allowed) and at least 0.32 um beside every
+Metal1 line wider than 0.3 um (0.22 um required).
+
+.. image:: core_layout.png
 
 Plots
 -----
@@ -181,4 +196,4 @@ Plots
 
 .. image:: short_typical.png
 
-The plots are written by ``make plots`` from the benches at the typical corner, on the schematic.
+The plots are written by ``make plots`` from the benches at the typical corner, on the extracted core. The layout picture is written by ``make picture``.

@@ -163,6 +163,7 @@ Trim
 F-23. The 0.5 mA trim load sat 1.5 to 2.4 mV above the middle of the output.
    Most of the load regulation lies between no load and a few milliamperes, so a part trimmed at
    0.5 mA lands high in the middle of its range. ``load_reg`` now steps through 3.5 to 5.5 mA and
-   prints the load whose output is the middle of 0 and 20 mA: 4.60 mA at typical, 4.19 mA at
-   slow_cold and 4.99 mA at fast_hot (schematic). The trim search and the untrimmed bench now
-   load the output with 4.5 mA, which sits 0.02 mV, -0.06 mV and 0.17 mV from the middle there.
+   prints the load whose output is the middle of 0 and 20 mA: 4.60 mA at typical, 4.17 mA at
+   slow_cold and 4.99 mA at fast_hot (extracted core). The trim search and the untrimmed bench
+   now load the output with 4.5 mA, which sits 0.02 mV, -0.06 mV and 0.17 mV from the middle
+   there. The worst error after trim fell from 0.73% to 0.56%.

@@ -48,88 +48,142 @@ The output is 1.200 V / (1 - 0.004 (code - 16)) in a part without mismatch, so c
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads, because the core is not
-drawn yet. It is the worst case over the runs of the row, taken from `make test` (the whole
-`signoff run signoff/jerboa.toml`). Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs
-passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
+The core (bias, error amplifier and current-limit sense) is drawn, and every figure below
+simulates its extracted netlist (Magic, capacitance only) with the schematic pass device and
+divider and their estimated wire loads. Each figure is the worst over the runs of its row at that
+corner, from `signoff sim signoff/jerboa.toml BENCH --corner CORNER`, the same benches that
+`make test` runs. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V,
+-40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
 
-| Row | Limit | typical | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|
-| Output error, code 16, 0/10/20 mA (function) | at most 3% | 0.28% | 0.24% | 0.38% | bench function |
-| Start-up error, 10 us and 1 ms ramps, en raised (startup) | at most 3% | 0.15% | 0.08% | 0.26% | bench startup |
-| Error after trim, worst of 10 mismatch samples (accuracy) | at most 1.0% | 0.70% | 0.73% | 0.67% | command bench trim |
-| Untrimmed error, 3 sigma of 30 samples (stretch) | within 3% | -0.42% to 0.52% | | | bench untrimmed |
-| Undershoot, 0.2 to 20 mA in 1 us, 0.47 uF | at most 50 mV | 4.5 mV | 3.2 mV | 6.9 mV | bench load_step |
-| Load regulation, 0 to 20 mA | at most 10 mV | 5.1 mV | 3.8 mV | 7.7 mV | bench load_reg |
-| Line regulation, 3.0 to 3.6 V, 0 and 20 mA (stretch) | at most 0.5 mV/V | 0.503 mV/V (missed) | 0.373 mV/V | 0.758 mV/V (missed) | bench line_reg |
-| Phase margin, 0 to 20 mA, 0.47 and 1 uF | at least 45 deg | 59.5 deg | 51.1 deg | 68.9 deg | command bench loop |
-| DC loop gain, same cases | at least 30 dB | 43.3 dB | 46.7 dB | 35.8 dB | command bench loop |
-| PSRR at 100 kHz, 10 mA, 0.47 uF | at least 40 dB | 60.2 dB | 60.0 dB | 60.2 dB | command bench psrr |
-| Short-circuit current | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.4 mA | bench short |
-| Recovery 200 us after the short | at most 1% | 0.00% | 0.00% | 0.00% | bench short |
-| Quiescent current, no load | at most 300 uA | 268 uA | | | bench iq |
-| Second-stage current at 20 mA, 3.0 V, own temperature and 105 C (own row) | at least 20 uA | 30.1 uA | 25.8 uA | 34.8 uA | bench headroom |
-| Model against transistors | at most 2 mV | not built | | | pending |
-| Tester routine on transistors | at most 1% | not built | | | pending |
-| Tester routine over 1,000 model parts (stretch) | 0 misses | not built | | | pending |
+| Row | Limit | typical | slow_cold | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| Output error, code 16, 0/10/20 mA (function) | at most 3% | 0.28% | 0.24% | 0.38% | extracted core | bench function |
+| Start-up error, 10 us and 1 ms ramps, en raised (startup) | at most 3% | 0.15% | 0.08% | 0.26% | extracted core | bench startup |
+| Error after trim, worst of 10 mismatch samples (accuracy) | at most 1.0% | 0.53% | 0.56% | 0.51% | extracted core | command bench trim |
+| Untrimmed error, 3 sigma of 30 samples (stretch) | within 3% | -0.50% to 0.32% | | | extracted core | bench untrimmed |
+| Undershoot, 0.2 to 20 mA in 1 us, 0.47 uF | at most 50 mV | 4.5 mV | 3.2 mV | 6.8 mV | extracted core | bench load_step |
+| Load regulation, 0 to 20 mA | at most 10 mV | 5.1 mV | 3.8 mV | 7.7 mV | extracted core | bench load_reg |
+| Line regulation, 3.0 to 3.6 V, 0 and 20 mA (stretch) | at most 0.5 mV/V | 0.503 mV/V (missed) | 0.372 mV/V | 0.757 mV/V (missed) | extracted core | bench line_reg |
+| Phase margin, 0 to 20 mA, 0.47 and 1 uF | at least 45 deg | 60.6 deg | 52.2 deg | 70.1 deg | extracted core | command bench loop |
+| DC loop gain, same cases | at least 30 dB | 43.3 dB | 46.7 dB | 35.8 dB | extracted core | command bench loop |
+| PSRR at 100 kHz, 10 mA, 0.47 uF | at least 40 dB | 60.2 dB | 60.0 dB | 60.2 dB | extracted core | command bench psrr |
+| Short-circuit current | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.4 mA | extracted core | bench short |
+| Recovery 200 us after the short | at most 1% | 0.00% | 0.00% | 0.00% | extracted core | bench short |
+| Quiescent current, no load | at most 300 uA | 268 uA | | | extracted core | bench iq |
+| Second-stage current at 20 mA, 3.0 V, own temperature and 105 C, 10 samples (own row) | at least 20 uA | 31.1 uA | 26.6 uA | 36.0 uA | extracted core | bench headroom |
+| Core driving its next stage, 0 and 20 mA (core configuration) | at most 3% | 0.28% | 0.24% | 0.38% | extracted core | bench core |
+| Model against transistors | at most 2 mV | not built | | | | pending |
+| Tester routine on transistors | at most 1% | not built | | | | pending |
+| Tester routine over 1,000 model parts (stretch) | 0 misses | not built | | | | pending |
 
-CPU time of one run of each bench, at the typical corner, on this machine:
+The tester condition is 27 C, 3.3 V and 4.5 mA. Bench load_reg prints the load whose output is the
+middle of the 0 and 20 mA outputs as `midpoint_load_ma`: 4.60 mA at typical, 4.17 mA at
+slow_cold and 4.99 mA at fast_hot (extracted core). The 4.5 mA load sits 0.02, -0.06 and 0.17 mV
+from that middle (`trim_load_offset_mv`), and the trim search and the untrimmed bench use it.
 
-| Bench | Runs at a corner | CPU a run |
+The gate-drive row reads the second-stage current from a mismatch-free replica of the 16
+second-stage units, biased at the settled voltages of the nets `xea_tdiode` and `gate`, because
+the extracted core renumbers its devices. A copy of the bench that also summed the 16 device
+currents, run once on the schematic at slow_cold with 10 samples, read -4.3% to +3.4% from the
+replica.
+
+Wall time of one `signoff sim` of each bench at the typical corner, on this machine's 8 cores,
+where the runs of a bench go in parallel:
+
+| Bench | Runs at a corner | Wall time |
 |---|---|---|
-| function | 1 | 11 s |
-| startup | 1 (four parts) | 79 s |
-| loop | 8 | 11 s |
-| psrr | 1 | 9 s |
-| load_step | 1 | 10 s |
-| load_reg | 1 | 10 s |
-| line_reg | 1 | 9 s |
-| short | 1 | 13 s |
-| iq | 1 | 11 s |
-| untrimmed | 30 samples, typical only | 6 s |
-| headroom | 10 samples | 10 s |
-| trim | 10 samples | 45 s |
+| function | 1 | 22 s |
+| startup | 1 (four parts) | 161 s |
+| loop | 8 | 19 s |
+| psrr | 1 | 16 s |
+| load_step | 1 | 20 s |
+| load_reg | 1 | 25 s |
+| line_reg | 1 | 22 s |
+| short | 1 | 24 s |
+| iq | 1 | 24 s |
+| headroom | 10 samples | 43 s |
+| trim | 10 samples | 261 s |
 
-The whole of `.ci/run` took 360 to 426 s on 8 cores in three clean-clone runs, the planted fault included.
+A transient that ngspice stops with a time step too small during power-up is run again with
+shorter steps by the bench's command, which says so in its log (failure note F-19). In the runs
+above this happened in a few runs of each corner.
+
+## Core layout
+
+`layout/jerboa_core.py` draws the core with klayout.db from the kit's PCells, one device at a
+time, and wires it itself. It places three groups side by side, each drawn by a file of its own:
+`layout/bias.py` (the 25-unit PMOS array of the bias and the pull-up I_P with dummies, the
+reference and R_L resistor row with dummies, the start-up leg, the enable buffer and the pbias
+capacitor), `layout/amplifier.py` (the ABBA input pair with dummies, the tail, the interdigitated
+mirror with the transconductor, and the 1 to 16 hv mirror with its diode in the middle) and
+`layout/limit.py` (the 3 by 3 current-limit array with the single unit in the centre, each unit
+in its own n-well with a tie ring, the sinks and the 3 pF capacitor). `layout/parts.py` holds the
+small drawing steps they share. The groups meet on Metal3 and Metal4 tracks above them, where the
+ports vin, vout, vss, vref, fb, gate, sense and en are labelled.
+
+![core layout](doc/core_layout.png)
+
+The core is 367 um by 129 um (`make layout`, picture by `make picture`). `signoff run
+signoff/jerboa_core.toml` finds no DRC item, matches LVS, extracts it and judges the core on its
+own. `make rules` measures LU.b and the wide-line spacings on the finished GDS with
+`layout/rules.py`: the largest distance from N+ active outside a well to a substrate tie is
+8.2 um (limit 20 um), the least space beside Metal1 wider than 0.3 um is 0.32 um (limit 0.22 um),
+beside Metal4 and Metal5 wider than 0.39 um 1.4 um and 1.0 um (limit 0.24 um), and no Metal2 or
+Metal3 line wider than 0.39 um, no line wider than 10 um and no TopMetal2 has a neighbour within
+2 um of its rule. Antenna and density rules are not run on the core.
 
 ## Use
 
 The project needs `signoff` (the sign-off command on this machine), ngspice 45, the IHP SG13G2
-PDK under `$PDK_ROOT`, GNU make and Python 3. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at best.
+PDK under `$PDK_ROOT`, GNU make, Python 3 and a Python with the klayout and NumPy modules
+(`$PYTHON_EXE`, or `python3`). Only a run whose last line reads `SIGNOFF PASS` is signed off.
+While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at best.
 
 | Command | What it does |
 |---|---|
-| `make` | runs the function bench at the typical corner |
-| `make test` | runs everything CI runs: unit tests, the generated-netlist check, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | draws the core and runs the function bench at the typical corner |
+| `make test` | runs everything CI runs: unit tests, the generated-netlist check, the core drawing and its rule script, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws the core into `build/gds/jerboa_core.gds` |
+| `make rules` | measures LU.b and the wide-line spacings on the drawn core |
+| `make picture` | redraws `doc/core_layout.png` |
 | `make blocks` | runs each block bench at the typical corner |
-| `make crossings` | runs each block bench at the crossed corners and writes `doc/crossings.txt` |
+| `make crossings` | runs each block bench and the function bench at the crossed corners and writes `doc/crossings.txt` |
 | `make stress` | writes the device stress table `doc/device_stress.rst` |
 | `make divider` | regenerates `circuit/jerboa_divider.spice` from `circuit/make_divider.py` |
-| `make plots` | regenerates the PNG plots in `doc/` (needs matplotlib) |
+| `make plots` | regenerates the PNG plots in `doc/` from the extracted core (needs matplotlib) |
 
 CI runs `.ci/run`, which calls `make test`.
 
-`make crossings` was run on the schematic: the bias, divider and current-limit block benches and
-the function bench work at all eight crossed corners (typical, slow_cold, fast_hot, slow_hot_low,
-fast_cold_high, fast_hot_low, slow_cold_bcs and fast_hot_wcs). The function bench's error is at
-most 0.47% there (fast_hot_wcs and slow_hot_low), and the results are in `doc/crossings.txt`.
+`make crossings` was run once on the drawn core. The bias, divider and current-limit block
+benches (on their schematic blocks) and the function bench (on the extracted core) work at all
+eight crossed corners (typical, slow_cold, fast_hot, slow_hot_low, fast_cold_high, fast_hot_low,
+slow_cold_bcs and fast_hot_wcs). The function bench's error is at most 0.47% there (slow_hot_low),
+and the block bench of the current limit reads 37.8 to 52.7 mA. The results are in
+`doc/crossings.txt`.
 
 ## Status
 
-What is built: every analog block as first-cut transistors, a bench for every transistor row,
-the trim search on transistors, and one planted circuit fault. What is not built yet stands in
-`signoff/pending`: the drawn core and its own rule script, the real-number model, the tester
-routine, and the faults that come with them. The project has no synthesised logic, so it has no
-logic fault, no flow and no timing.
+What is built: every analog block as transistors, the drawn core signed off with its layout and
+simulated extracted in every row, a bench for every transistor row, the trim search on
+transistors, two planted circuit faults and one planted layout fault. What is not built yet
+stands in `signoff/pending`: the real-number model, the tester routine, and the faults that come
+with them. The project has no synthesised logic, so it has no flow and no timing.
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| `tests/faults/startup_leg_open.patch` | the start-up injector drives an unused net, in the schematic and the drawn bias group | startup row |
+| `tests/faults/tail_via_missing.patch` | the via joining the tail to the input pair is left out of the drawing | LVS of the core |
+
+CI TIME
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, and the divider's generator beside its output |
+| `layout/` | the core's drawing script, its group files, the rule script and the picture script |
 | `benches/` | ngspice decks of the sign-off rows, the bench fixture, and the measurement scripts |
 | `benches/blocks/` | block benches and their corner runner |
-| `signoff/` | the configuration, the copied limits and the pending list |
-| `tests/` | unit tests of the measurement scripts, and `tests/faults/` with the planted fault |
+| `signoff/` | the configurations, the copied limits and the pending list |
+| `tests/` | unit tests of the measurement and rule scripts, and `tests/faults/` with the planted faults |
 | `doc/` | datasheet, design review, failure notes, device stress and plots |
