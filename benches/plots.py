@@ -37,7 +37,7 @@ HEADER = f"""* typical corner
 def ngspice(folder, name, lines):
     os.environ["PDK"] = "ihp-sg13g2"
     shutil.copy(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
-    spicerun.run(folder, name, lines, "plots")
+    spicerun.run(folder, name, lines, "plots", spicerun.RETRY_STEPS)
 
 
 def waveform(deck, vectors, name):

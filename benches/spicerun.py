@@ -64,12 +64,13 @@ def run(folder, name, lines, tool, retry_steps=()):
     each of retry_steps in turn, and the log of the first run that finishes is returned.
     """
     log = _run_once(folder, name, lines, tool)
-    for step in retry_steps:
+    attempt = name
+    for number, step in enumerate(retry_steps, start=1):
         if not ABORTED.search(log):
             break
-        print(f"{tool}: {name} stopped with a time step too small; running it again with steps of at most {step}")
-        name = f"{name.split('_retry')[0]}_retry{retry_steps.index(step) + 1}"
-        log = _run_once(folder, name, limit_step(lines, step), tool)
+        print(f"{tool}: {attempt} stopped with a time step too small; running it again with steps of at most {step}")
+        attempt = f"{name}_retry{number}"
+        log = _run_once(folder, attempt, limit_step(lines, step), tool)
     if ABORTED.search(log):
-        raise RunError(f"ngspice aborted the simulation, see {name}.log")
+        raise RunError(f"ngspice aborted the simulation, see {attempt}.log")
     return log

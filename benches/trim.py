@@ -115,8 +115,8 @@ def deck(root, header, netlist, temps, windows):
     """Deck with one transient from power-up at each temperature.
 
     Each window (code, vin, load) is held for HOLD after the power-up ramp, and the
-    output is averaged over the last SETTLE of it. The load is applied once the supply is up, as on
-    the tester.
+    output is averaged over the last SETTLE of it. The load is applied once the supply
+    is up, as on the tester.
     """
     supply = [vin for _, vin, _ in windows]
     lines = [
