@@ -174,7 +174,7 @@ with them. The project has no synthesised logic, so it has no flow and no timing
 | `tests/faults/startup_leg_open.patch` | the start-up injector drives an unused net, in the schematic and the drawn bias group | startup row |
 | `tests/faults/tail_via_missing.patch` | the via joining the tail to the input pair is left out of the drawing | LVS of the core |
 
-One run of `.ci/run` on a clean clone, with an empty HOME, took 1,076 s on this machine's 8
+Two runs of `.ci/run` on a clean clone, with an empty HOME, took 1,076 s and 1,026 s on this machine's 8
 cores, the planted faults included.
 
 ## Repository
