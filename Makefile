@@ -5,6 +5,8 @@ PYTHON ?= python3
 # the kit's PCells need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT := build/gds/jerboa_core.gds
+# every drawn cell, the macro last because it places the others
+DRAWN := $(filter $(addprefix layout/,jerboa_core.py jerboa_pass.py jerboa_divider.py jerboa_ldo.py),$(wildcard layout/jerboa_*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 BLOCKS := bias divider ilim ilim_pair
@@ -27,9 +29,11 @@ unit:
 generated:
 	$(PYTHON) circuit/make_divider.py --check
 
-# draw the core
+# draw every cell into build/gds
 layout:
-	$(KLAYOUT_PYTHON) layout/jerboa_core.py $(LAYOUT)
+	@set -e; for script in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
+	done
 
 # measure LU.b and the wide-line spacings on the drawn core
 rules: layout

@@ -17,8 +17,8 @@ TRACK_WIDTH = 0.6
 STUB_WIDTH = 0.6
 
 
-def draw(path):
-    layout = new_layout()
+def draw_into(layout):
+    """Draw the core into layout; return its cell and a Metal4 landing box for each port"""
     top = Sheet(layout, "jerboa_core")
 
     # place the groups side by side, bottoms aligned
@@ -39,10 +39,13 @@ def draw(path):
     # one Metal4 track a net in the channel above the groups
     nets = sorted(pads, key=lambda net: (net not in PORTS, net))
     tracks = {net: height + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(nets)}
+    landings = {}
     for net in nets:
         y = tracks[net]
         xs = [px for px, _ in pads[net]]
         top.wire(4, [(min(xs) - 0.5, y), (max(xs) + 0.5, y)], TRACK_WIDTH)
+        landings[net] = ("metal4", snap(min(xs) - 0.5 - TRACK_WIDTH / 2), snap(y - TRACK_WIDTH / 2),
+                         snap(max(xs) + 0.5 + TRACK_WIDTH / 2), snap(y + TRACK_WIDTH / 2))
 
         # rise from every pad on Metal3 and drop onto the track
         for px, py in pads[net]:
@@ -54,9 +57,15 @@ def draw(path):
     missing = [net for net in PORTS if net not in pads]
     if missing:
         raise SystemExit(f"layout: no group brings out {', '.join(missing)}")
+    return top.cell, {net: landings[net] for net in PORTS}
+
+
+def draw(path):
+    layout = new_layout()
+    top, _ = draw_into(layout)
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
-    box = top.cell.dbbox()
+    box = top.dbbox()
     print(f"layout: wrote {path}, {box.width():.1f} um by {box.height():.1f} um")
 
 
