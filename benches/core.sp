@@ -6,7 +6,9 @@
 
 Xsupply vin 0 supply ramp=100u level={vdd}
 Xref vref 0 reference
-Ren vin en 1k
+* enable raised at 150 us with the supply present, the start that needs the start-up leg
+Venable enable_source 0 pwl(0 0 150u 0 151u {vdd})
+Ren enable_source en 1k
 Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
 Vload load_set 0 pwl(0 0 400u 0 410u 20m)

@@ -18,8 +18,9 @@ XRS10 vin sense vss rsil w=10u l=24.9u
 
 * Drive the output
 * 700 um needs about 1.25 V of VGS at 20 mA and puts only 1.2 pF on the gate, which keeps
-* the gate pole above three times crossover. Fingers are 10 um.
-XMP sense gate vout vss sg13_hv_nmos w=700u l=0.45u ng=70
+* the gate pole above three times crossover. Fingers are 20 um, so extraction gives 35
+* devices, and the gate is fed from both ends of every finger.
+XMP sense gate vout vss sg13_hv_nmos w=700u l=0.45u ng=35
 
 * Bleed the output
 * Five resistor units draw 65 uA at typical and at least 50 uA at every corner.
@@ -28,10 +29,5 @@ XRB2 bleed1 bleed2 vss rppd w=1u l=14u
 XRB3 bleed2 bleed3 vss rppd w=1u l=14u
 XRB4 bleed3 bleed4 vss rppd w=1u l=14u
 XRB5 bleed4 vss vss rppd w=1u l=14u
-
-* Add wire loads (estimates)
-CWG gate vss 50f
-CWS sense vss 100f
-CWO vout vss 150f
 
 .ends jerboa_pass

@@ -20,12 +20,6 @@ BUFFER_NMOS_L = "0.6u"
 BUFFER_PMOS_W = "2u"
 BUFFER_PMOS_L = "0.5u"
 
-# Wire load estimates
-TAP_WIRE = "1f"
-TREE_WIRE = "2f"
-FB_WIRE = "5f"
-SELECT_WIRE = "5f"
-
 OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "jerboa_divider.spice")
 
 
@@ -109,25 +103,6 @@ def netlist():
             f"XMBP{bit}B {high} {low} vin vin sg13_hv_pmos w={BUFFER_PMOS_W} l={BUFFER_PMOS_L} ng=1",
             f"XMBN{bit}B {high} {low} vss vss sg13_hv_nmos w={BUFFER_NMOS_W} l={BUFFER_NMOS_L} ng=1",
         ]
-
-    # Write the wire load estimates
-    lines += [
-        "",
-        "* Wire load estimates, plain capacitors until the divider is drawn",
-        f"* fb {FB_WIRE} for the route to the error amplifier, taps {TAP_WIRE} for short stubs to a tree placed",
-        f"* beside the tapped units, tree nodes {TREE_WIRE}, select lines {SELECT_WIRE}",
-        f"CWFB fb vss {FB_WIRE}",
-    ]
-    for index in range(CODES):
-        node = string_node(TAP_TOP - index)
-        lines.append(f"CWS{TAP_TOP - index} {node} vss {TAP_WIRE}")
-    for level in range(1, BITS):
-        for index in range(CODES >> level):
-            lines.append(f"CWN{level}_{index} {tree_node(level, index)} vss {TREE_WIRE}")
-    for bit in range(BITS):
-        for value in (0, 1):
-            name = select(bit, value)
-            lines.append(f"CW{name.upper()} {name} vss {SELECT_WIRE}")
 
     lines += ["", ".ends jerboa_divider", ""]
     return "\n".join(lines)
