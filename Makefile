@@ -4,7 +4,8 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 # the kit's PCells need a Python with the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-LAYOUT := build/gds/jerboa_core.gds
+LAYOUT := build/gds/jerboa_ldo.gds
+LEF := build/lef/jerboa_ldo.lef
 # every drawn cell, the macro last because it places the others
 DRAWN := $(filter $(addprefix layout/,jerboa_core.py jerboa_pass.py jerboa_divider.py jerboa_ldo.py),$(wildcard layout/jerboa_*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -12,7 +13,7 @@ CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low s
 BLOCKS := bias divider ilim ilim_pair
 CROSSED := $(addprefix benches/blocks/,$(addsuffix .sp,$(BLOCKS))) benches/function.sp
 
-.PHONY: all function test unit generated layout rules picture signoff pending divider blocks crossings stress plots model-check tester-check spreads model-typical
+.PHONY: all function test unit generated layout lef lef-update kelvin rules picture signoff pending divider blocks crossings stress loop-trace plots model-check tester-check spreads model-typical
 
 all: function
 
@@ -21,7 +22,7 @@ function: layout
 	$(SIGNOFF) sim signoff/jerboa.toml function --corner typical
 
 # everything CI runs
-test: unit generated layout rules model-check tester-check signoff pending
+test: unit generated layout lef rules kelvin model-check tester-check signoff pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -35,13 +36,25 @@ layout:
 		$(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
 	done
 
-# measure LU.b and the wide-line spacings on the drawn core
+# LEF abstract of the macro, and its committed copy
+lef: layout
+	$(KLAYOUT_PYTHON) layout/lef.py $(LAYOUT) $(LEF)
+
+lef-update: lef
+	cp $(LEF) layout/jerboa_ldo.lef
+
+# measure LU.b and the wide-line spacings on the drawn macro
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUT)
 
-# picture of the drawn core for the datasheet
+# metal resistance shared by the load current and the current limit's taps
+kelvin: layout
+	$(KLAYOUT_PYTHON) layout/kelvin.py $(LAYOUT)
+
+# pictures of the drawn core and macro for the datasheet
 picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/jerboa_core.gds doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py $(LAYOUT) doc/macro_layout.png
 
 # the model's own self-checking bench, on the typical parameter set
 model-check:
@@ -78,18 +91,23 @@ blocks:
 # The block benches simulate their schematic blocks; the function bench the extracted core.
 crossings: layout
 	@mkdir -p build/blocks
-	$(SIGNOFF) extract signoff/jerboa_core.toml jerboa_core
-	@echo "Block benches at the crossed corners, written by make crossings. The block benches" > build/blocks/crossings.txt
-	@echo "simulate their schematic blocks; the function bench simulates the extracted core." >> build/blocks/crossings.txt
+	$(SIGNOFF) extract signoff/jerboa.toml jerboa_core jerboa_pass jerboa_divider
+	cat build/extracted/jerboa_core.spice build/extracted/jerboa_pass.spice \
+		build/extracted/jerboa_divider.spice > build/blocks/leaves.spice
+	@echo "Block benches at the crossed corners, written by make crossings. Every bench reads the" > build/blocks/crossings.txt
+	@echo "extracted core, pass group and divider; the bias and current-limit sense blocks are schematic." >> build/blocks/crossings.txt
 	@for deck in $(CROSSED); do for corner in $(CORNERS); do \
 		name=$$(basename $$deck .sp); \
-		core=$$([ $$name = function ] && echo build/extracted/jerboa_core.spice || true); \
 		echo "== $$name $$corner" >> build/blocks/crossings.txt; \
-		CORE_NETLIST=$$core benches/blocks/run $$deck $$corner build/blocks/$$name/$$corner \
+		LEAF_NETLIST=build/blocks/leaves.spice benches/blocks/run $$deck $$corner build/blocks/$$name/$$corner \
 			>> build/blocks/crossings.txt 2>&1 || echo "FAILED" >> build/blocks/crossings.txt; \
 	done; done
 	@cp build/blocks/crossings.txt doc/crossings.txt
 	@echo "make: results in doc/crossings.txt"
+
+# return ratio of each path from the output to the gate, on the schematic, in doc/loop_trace.txt
+loop-trace:
+	$(PYTHON) benches/loop_trace.py --out build/loop_trace --record doc/loop_trace.txt
 
 # the model's typical parameter set, from the model bench on the extracted core
 model-typical: layout

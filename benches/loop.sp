@@ -44,5 +44,16 @@ alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 1 1g
 wrdata loop_i.dat v(fbamp) i(vprobe)
+
+* repeat both near DC for the sign of the gain
+* The local loop through the supply and R_L can put a pole of the opened loop below 1 Hz.
+alter iprobe ac = 0
+alter vprobe ac = 1
+ac dec 1 1m 10m
+wrdata loop_dc_v.dat v(fbamp) i(vprobe)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 1 1m 10m
+wrdata loop_dc_i.dat v(fbamp) i(vprobe)
 .endc
 .end

@@ -7,6 +7,10 @@ import os
 import sys
 
 
+# phases within this of 0 or 180 degrees count as a real gain at the lowest frequency
+SIGN_SLACK_DEG = 45.0
+
+
 class LoopDataError(Exception):
     pass
 
@@ -99,16 +103,40 @@ def value_at(frequency, values, at):
     raise LoopDataError(f"{at} Hz lies outside the sweep")
 
 
-def loop_data(voltage_path, current_path):
-    """Frequency, loop gain and the voltage run's columns of a two-run Tian probe."""
-    frequency, (v1, i1, vgs, vfbd, vout) = read_columns(voltage_path, 5)
-    frequency_2, (v2, i2) = read_columns(current_path, 2)
+def same_points(frequency, frequency_2):
     if len(frequency) != len(frequency_2) or any(
         abs(a - b) > 1e-9 * a for a, b in zip(frequency, frequency_2)
     ):
         raise LoopDataError("the two runs have different frequency points")
+
+
+def loop_data(voltage_path, current_path):
+    """Frequency, loop gain and the voltage run's columns of a two-run Tian probe."""
+    frequency, (v1, i1, vgs, vfbd, vout) = read_columns(voltage_path, 5)
+    frequency_2, (v2, i2) = read_columns(current_path, 2)
+    same_points(frequency, frequency_2)
     gain = [tian_gain(*point) for point in zip(v1, i1, v2, i2)]
     return frequency, gain, (v1, vgs, vfbd, vout)
+
+
+def dc_sign(gain):
+    """+1 for a positive real gain (negative feedback), -1 for a negative one."""
+    if gain == 0 or not (math.isfinite(gain.real) and math.isfinite(gain.imag)):
+        raise LoopDataError(f"the loop gain at the lowest frequency is {gain}, which has no sign")
+    phase = abs(math.degrees(cmath.phase(gain)))
+    if phase <= SIGN_SLACK_DEG:
+        return 1
+    if phase >= 180.0 - SIGN_SLACK_DEG:
+        return -1
+    raise LoopDataError(f"the loop gain's phase at the lowest frequency is {phase:.1f} degrees from zero, so its sign is unknown")
+
+
+def gain_sign(voltage_path, current_path):
+    """Sign of the loop gain at the lowest frequency of a two-run Tian probe near DC."""
+    frequency, (v1, i1) = read_columns(voltage_path, 2)
+    frequency_2, (v2, i2) = read_columns(current_path, 2)
+    same_points(frequency, frequency_2)
+    return dc_sign(tian_gain(v1[0], i1[0], v2[0], i2[0])), frequency[0]
 
 
 def analyse(voltage_path, current_path, low_frequency=10.0):
@@ -141,6 +169,8 @@ def report(result):
     print(f"pm_deg = {result['pm_deg']:.4f}")
     print(f"gain_db = {result['gain_db']:.4f}")
     print(f"gm_mid_db = {result['gm_mid_db']:.4f}")
+    if "gain_sign" in result:
+        print(f"gain_sign = {result['gain_sign']:+d}")
 
 
 def main(arguments):

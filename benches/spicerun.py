@@ -9,8 +9,9 @@ TRANSIENT = re.compile(r"tran\s+(\S+)\s+(\S+)(\s+uic)?", re.I)
 
 # A power-up that stops with a time step too small, while the reference ignites and the trim
 # and enable buffers switch in subthreshold at 0.5 to 1 V of supply, is repeated with steps
-# of at most 0.5 us and then 0.2 us, which cost 1.5 and 3 times the CPU time of a whole run.
-RETRY_STEPS = ("0.5u", "0.2u")
+# of at most 0.5, 0.3, 0.2 and then 0.1 us. One mismatch sample stopped at 0.64 V of supply
+# with 0.5 and 0.2 us alike and finished with 0.3 us.
+RETRY_STEPS = ("0.5u", "0.3u", "0.2u", "0.1u")
 
 
 class RunError(Exception):

@@ -185,13 +185,61 @@ Stability
 
 .. image:: loop_corners.png
 
-The loop gain is read with a Tian probe at fb (command bench loop, extracted core). At fast_hot
-and 20 mA the gain below about 2 kHz is negative (phase -180 degrees, ``make plots``): the opened
-loop has a right-half-plane pole near 2 kHz, which points to a path from the output to the gate
-that does not pass fb, such as the first stage's supply from the output; it was not traced
-further. The closed loop is stable, because the Nyquist curve then circles -1 once
-counter-clockwise, and the margin at the single unity crossing (1.3 MHz) is 70 degrees. The
-transient benches at fast_hot (function, load_step, short) meet their rows.
+The loop gain is read with a Tian probe at fb (command bench loop, all three leaves extracted).
+Two more paths lead from the output back to the pass gate without passing fb. The error
+amplifier's first stage runs from the output, so its output v1 moves with the output, and R_L
+ties the gate to the output. ``make loop-trace`` splits the amplifier's output net on the
+schematic and reads the return ratio of each path near DC with the other two held
+(``doc/loop_trace.txt``). A positive return ratio is negative feedback.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return ratio at 20 mA
+     - typical
+     - slow_cold
+     - fast_hot
+   * - fb path
+     - 66.4
+     - 88.6
+     - 45.1
+   * - First stage's supply
+     - -0.235
+     - -0.231
+     - -0.269
+   * - R_L
+     - -0.769
+     - -0.738
+     - -0.792
+   * - Local loop (supply and R_L)
+     - -1.004
+     - -0.970
+     - -1.061
+   * - All three paths
+     - 65.4
+     - 87.7
+     - 44.0
+
+At full load R_L carries about 170 uA of the 220 uA pull-up, so the second stage runs at about
+3 uA and v1 follows the first stage's supply by 1.05 to 1.08. The supply path then turns to
+positive feedback, and together with R_L the local loop that is left when fb is opened comes to
+-0.97 to -1.06. At no load the supply path is negative feedback (0.28 to 0.98) and the local
+loop stays between -0.21 and +0.30.
+
+A local return ratio below -1 gives the loop opened at fb a right-half-plane pole and a negative
+DC gain. At fast_hot, 20 mA and 0.47 uF the loop bench reads a DC loop gain of 57.3 dB with the
+sign -1 (printed as ``gain_sign``), and the pole lies near 2.0 kHz, where the phase has risen
+from -180 to -135 degrees. At typical the local loop sits within 0.4% of -1, so the sign changes
+from part to part. Six of the ten mismatch samples read -1 there, and three of ten at slow_cold.
+
+The closed loop is stable all the same. Seen from fb, the Nyquist curve starts on the negative
+real axis far to the left of -1 and circles -1 once counter-clockwise, which is what one
+right-half-plane pole of the opened loop requires. It crosses unity once, at 1.30 MHz, with 70.4
+degrees of margin. The trace agrees, because the three paths together return 44 to 88 at full
+load, so the closed loop has negative feedback at DC. Mismatch moves the local loop across -1, so
+the row phase_margin_mismatch holds the margin at 20 mA and 0.47 uF to at least 45 degrees in 10
+mismatch samples at each corner. The least sample reads 59.7 degrees at typical, 50.6 at
+slow_cold and 69.6 at fast_hot.
 
 Supply rejection and transients
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -384,14 +432,184 @@ swing to vin has L of at least 0.6 um (NMOS) or 0.5 um (PMOS). No lv device sees
 Layout
 ------
 
-The core is drawn by ``make layout`` (``layout/jerboa_core.py``), 367 um by 129 um. From the
-left: the bias group with the 25-unit PMOS array and the resistor row, the amplifier with its
-common-centroid input pair, and the 3 by 3 current-limit array beside its 3 pF capacitor. The
-ports sit on Metal4 tracks along the top edge. The core has no DRC item and matches its
-schematic in LVS (``signoff run signoff/jerboa_core.toml``). ``make rules`` measures N+ active
-at most 8.2 um from a substrate tie (LU.b, 20 um allowed) and at least 0.32 um beside every
-Metal1 line wider than 0.3 um (0.22 um required).
+The macro is 366.9 um wide and 222.1 um high (``make layout`` writes
+``build/gds/jerboa_ldo.gds``, and ``layout/jerboa_ldo.lef`` is its LEF abstract, written from the
+GDS by ``make lef``). The core sits along the bottom edge, the divider above its left end and the
+pass group above its right end. Every pin is drawn on metal at the cell's edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Box (um)
+   * - vin
+     - TopMetal1
+     - top
+     - 300.51 to 306.51 by 203.11 to 222.11
+   * - vout
+     - TopMetal1
+     - top
+     - 361.91 to 366.91 by 203.11 to 222.11
+   * - vss
+     - TopMetal1
+     - top
+     - 150.20 to 160.20 by 210.11 to 222.11
+   * - vref
+     - Metal4
+     - left
+     - 0 to 2 by 120.02 to 120.62
+   * - en
+     - Metal4
+     - left
+     - 0 to 2 by 108.02 to 108.62
+   * - trim4..trim0
+     - Metal4
+     - left
+     - 0 to 2, centred at y = 159.67, 157.17, 154.67, 152.17 and 149.67
+
+The abstract blocks Metal1 to Metal5 over the whole cell except at the Metal4 pins, and TopMetal1
+except at the three supply pins, so you can route TopMetal2 over the macro. Connect vin and vout
+with at least 4 um of TopMetal1 each, because both carry the 60 mA short current. The feedback
+divider is taken at the vout pin, so the drop along the output strap inside the macro is inside
+the loop; the drop in your own vout wiring is not.
+
+.. image:: macro_layout.png
+
+The core has the bias group with the 25-unit PMOS array and the resistor row, the amplifier with
+its common-centroid input pair, and the 3 by 3 current-limit array beside its 3 pF capacitor.
+The pass group holds the 700 um follower as 35 fingers of 20 um, each gate fed from both ends,
+inside a substrate tie ring, with the ten rsil strips of R_S and the bleeder. The divider holds
+the 332 rppd units in seven rows of 43 and a tap row of 31, with a dummy at every row end, so
+that the part from vout to the taps and the part from the taps to vss share one centroid
+(82.30, 41.95 um in the divider), and the five-level tree beside the taps. The string's bottom
+returns to the vss pin on its own wire.
+
+Every strap that carries the short current is sized for 60 mA at the kit's DC current density
+(technology LEF); the table is printed by ``layout/jerboa_pass.py``. Plates drawn on Metal2 to
+Metal5 in parallel are listed as Metal2-5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strap
+     - Layer
+     - Width or cuts
+     - Current (mA)
+     - Capacity (mA)
+   * - vin landing
+     - TopMetal1
+     - 6.00 um
+     - 60.0
+     - 90.0
+   * - vin feed
+     - TopMetal1
+     - 5.00 um
+     - 60.0
+     - 75.0
+   * - feed onto a head
+     - TopVia1
+     - 22 cuts
+     - 6.0
+     - 30.8
+   * - head stack, each via level
+     - Via1
+     - 48 cuts
+     - 6.0
+     - 19.2
+   * - head pad
+     - Metal1
+     - 9.96 um
+     - 6.0
+     - 9.96
+   * - head plates
+     - Metal2-5
+     - 9.96 um
+     - 6.0
+     - 79.7
+   * - sense collector
+     - TopMetal1
+     - 4.50 um
+     - 60.0
+     - 67.5
+   * - sense plates beside the follower
+     - Metal2-5
+     - 4.50 um
+     - 30.0
+     - 36.0
+   * - east head stack with the west share
+     - Via2
+     - 48 cuts
+     - 12.0
+     - 19.2
+   * - east head onto the collector
+     - TopVia1
+     - 22 cuts
+     - 6.0
+     - 30.8
+   * - finger strip between cuts
+     - Metal1
+     - 0.30 um
+     - 0.07
+     - 0.30
+   * - finger strap
+     - Metal2-5
+     - 0.55 um
+     - 3.43
+     - 4.40
+   * - finger strap, each via level
+     - Via1
+     - 48 cuts
+     - 3.43
+     - 19.2
+   * - source header plates
+     - Metal2-5
+     - 4.50 um
+     - 3.43
+     - 36.0
+   * - source header, each via level
+     - Via2
+     - 210 cuts
+     - 60.0
+     - 84.0
+   * - source header onto TopMetal1
+     - TopVia1
+     - 68 cuts
+     - 60.0
+     - 95.2
+   * - source plate
+     - TopMetal1
+     - 4.50 um
+     - 60.0
+     - 67.5
+   * - vout riser and landing
+     - TopMetal1
+     - 5.00 um
+     - 60.0
+     - 75.0
+
+The current limit compares the drop across R_S (1.83 Ohm) with its PTAT reference, so any metal
+that the load current shares with the limit's taps moves the limit. Its vin unit and its eight
+sense units reach the strip heads on wires of their own, and the vin pin lands on the vin-side
+heads. Extraction here gives capacitance only, so ``make kelvin`` measures this resistance on the
+finished GDS with KLayout's resistance extractor and the kit's sheet and via resistances: the vin
+tap shares 0.012 mOhm and the sense tap 0.004 mOhm with the load current, which moves the limit by
+less than 0.001% (limit of the check 5 mOhm). The check treats the ten heads as one node, so it
+does not see unequal currents in the ten strips. Both taps sit on the strip nearest the vin
+landing; a hand estimate of the feed and collector drops puts that strip about 1 mV above the
+average of the 110 mV across R_S at 60 mA, which trips the limit about 1% early, on the safe side.
+This estimate was not simulated.
+
+``signoff run signoff/jerboa_ldo.toml`` finds no DRC item in the macro, matches it in LVS against
+``circuit/jerboa_ldo.spice``, checks the LEF and simulates the short on the whole extracted macro.
+``make rules`` measures N+ active at most 12.0 um from a substrate tie (LU.b, 20 um allowed) and
+at least 0.32 um beside every Metal1 line wider than 0.3 um and 0.28 um beside every Metal2 to
+Metal5 line wider than 0.39 um (0.22 and 0.24 um required) on the whole macro. Antenna and
+density rules are not run.
+
+The core alone is 367 um by 129 um and signs off in ``signoff/jerboa_core.toml``.
 
 .. image:: core_layout.png
 
-The layout picture is written by ``make picture``.
+Both layout pictures are written by ``make picture``.

@@ -160,3 +160,72 @@ checked against the files of that cut.
        spread at typical (one run of 61 s wall and 410 CPU-seconds, not part of CI).
        ``trim_model`` reads it and costs about 300 CPU-seconds a CI run, in four Icarus
        processes (79 s wall).
+
+Review of the extracted-core design
+-----------------------------------
+
+With the specification built on the extracted core, the plan for drawing the pass group and the
+divider, for the power-down with a defined wake-up and for the dynamic-load enhancer was
+reviewed by reading the specification, the plan, the netlists and the measured figures, without
+simulation. R3-5 came from reading the loop bench's output at the same review. R3-1 and R3-2
+belong to later work and are not built; both stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The enhancer as first planned draws almost nothing at full load, so the full-load margin
+       at 0.22 uF stays at 30.9 degrees, and only 32 uA of the 300 uA quiescent budget remain at
+       typical.
+     - blocks the enhancer
+     - The enhancer waits for a pull-up that follows the load and frees quiescent current. The
+       loop's targets stay at 0.47 to 1 uF.
+     - Not built (``transient_enhancer`` in ``signoff/pending``).
+   * - R3-2
+     - With vref absent or late and en high, the output parks near 0.8 V, fb sits above a vref
+       of zero, and a ready output that compares fb with vref would read good.
+     - serious for the power modes
+     - ready must need the output in its window, vref above a floor from the VGS/R bias and the
+       soft start ended, and the soft start must act again when vref arrives.
+     - Not built (``power_down_wakeup`` in ``signoff/pending``).
+   * - R3-3
+     - A vin feed of 50 squares of TopMetal1 inside the sense path adds about 0.65 Ohm at -40 C
+       to the 1.83 Ohm of R_S and takes the slow_cold limit from 37.7 to about 28 mA, while LVS
+       sees one vin net and extraction gives capacitance only.
+     - risks short_current
+     - The limit's taps reach the strip heads on wires of their own and the vin pin lands on
+       the vin-side heads. ``layout/kelvin.py`` measures the metal resistance shared by the
+       load current and each tap on the finished macro and fails above 5 mOhm.
+     - ``make kelvin`` in every ``make test`` (0.012 mOhm at the vin tap, 0.004 mOhm at the
+       sense tap). The layout fault ``tests/faults/vin_tap_on_feed.patch`` reads 130 mOhm and
+       fails it. ``signoff/jerboa_ldo.toml`` simulates the short on the whole extracted macro
+       (37.7 mA at slow_cold).
+   * - R3-4
+     - The additions push CI past 30 minutes: about 3,600 CPU-seconds of new runs, before the
+       extracted pass device and divider slow every run.
+     - breaks the CI budget
+     - Each addition has its CPU line in the README. The start-up fault is caught by the core
+       bench, which raises en with the supply present (about 14 s a corner), instead of the
+       start-up bench (161 s a corner).
+     - The CI time on a clean clone, recorded in the README.
+   * - R3-5
+     - The loop opened at fb reads a DC gain of 57.8 dB at -180 degrees at fast_hot and 20 mA
+       (a right-half-plane pole near 2 kHz), and 94 dB against 38 dB mid-band at typical, so a
+       path from the output to the gate outside fb has a return ratio near one.
+     - risks phase_margin in mismatch
+     - ``make loop-trace`` splits the first stage's supply and R_L's output end from the output
+       on the schematic. At 20 mA the supply path returns -0.23 to -0.27 and R_L -0.74 to
+       -0.79, so the local loop left when fb is opened reaches -0.97 to -1.06, while all three
+       paths together return 44 to 88. The datasheet's Stability section explains it. Tying
+       R_L to vss removed the sign change but took the margin to 35 degrees at slow_cold
+       (failure note F-31), so the closed-loop proof stands.
+     - ``doc/loop_trace.txt`` (``make loop-trace``). The loop bench prints ``gain_sign``. The
+       row phase_margin_mismatch (20 mA, 0.47 uF, 10 samples at each corner, all three leaves
+       extracted) reads at least 59.7, 50.6 and 69.6 degrees at typical, slow_cold and
+       fast_hot.

@@ -138,7 +138,7 @@ F-19. Power-ups of the extracted core stopped with a time step too small.
    on every node and steps held to 0.5 us each cured some runs and broke others. Backward Euler
    cured all five runs tried at 5.5 times the CPU time. Every transient bench now runs through
    ``benches/tranbench.py`` or its own command, which repeats a run that stops with steps of at
-   most 0.5 us and then 0.2 us and says so in its log. In a trim run all 33 outputs read the
+   most 0.5 us and then shorter ones (F-30) and says so in its log. In a trim run all 33 outputs read the
    same to 10 uV with 1 us and 0.5 us steps.
 
 F-20. The gate-drive row read zero on the extracted core.
@@ -198,3 +198,38 @@ F-27. The routine's run on transistors drove the trim pins above vin.
    pins sat 0.3 V above the supply, outside their vin-level CMOS rating. The bridges now give
    0 or 1 V, scaled by vin in a behavioural source before the 1 kOhm. The figures did not move
    (code 16, 0.295%).
+
+Macro layout
+------------
+
+F-28. The Kelvin check read the taps below zero and still passed.
+   It formed the shared resistance from three two-point resistances, and the heads were joined
+   into one node in two of them but not in the third, so the three solves saw different
+   networks. On the first macro it read -182 mOhm at the vin tap and -284 mOhm at the sense
+   tap, and a negative value is never above 5 mOhm. The check now grounds the joined heads,
+   drives 1 A in at the load end and reads the tap's voltage, which is the shared resistance
+   itself, and it fails a reading below -0.1 mOhm as a garbled network. The macro reads
+   0.012 and 0.004 mOhm (``make kelvin``).
+
+F-29. The Kelvin check took three and a half minutes.
+   Triangles of at most 0.05 um2 over the pass group's 5,000 um2 of sense-net metal gave 2.8
+   million resistors. Well-shaped triangles (quality bound 1.0) of at most 1 um2 read the
+   known-answer cases within 1% of the fine mesh, because the linear elements carry a uniform
+   strap's field exactly, and the check now takes about a minute.
+
+Loop
+----
+
+F-30. A mismatch sample's power-up stopped with 0.5 and 0.2 us steps alike.
+   In the loop bench at slow_cold, 20 mA, with the schematic pass device, sample 1 stopped with
+   a time step too small at 21 us (vin about 0.64 V) on both retries. It finished with 0.3 us and
+   with 0.1 us steps, so a stopped run is now repeated with 0.5, 0.3, 0.2 and 0.1 us. With the
+   extracted leaves the nine retries of the three loop runs needed none past 0.5 us.
+
+F-31. Tying R_L's lower end to vss removed the sign change and lost the margin.
+   On a copy of the schematic, R_L as four units (14.8 kOhm) from the gate to vss brought the
+   local loop to -0.005 to -0.505 and the DC loop gain to +41.5 to +48.3 dB at every corner,
+   but the mid-band gain rose 4 to 6 dB, crossover moved up, and the phase margin at 20 mA and
+   0.47 uF fell from 61.6, 53.9 and 70.3 degrees to 43.1, 35.1 and 54.5 (typical, slow_cold,
+   fast_hot). R_L stays between the gate and the output, and the closed-loop proof stands with
+   the mismatch row on the phase margin.

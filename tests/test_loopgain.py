@@ -140,6 +140,54 @@ class LoopGainTest(unittest.TestCase):
         with self.assertRaises(loopgain.LoopDataError):
             loopgain.analyse(voltage, current)
 
+    def write_sign_runs(self, loop, frequency=(1e-3, 1e-2), name="dc"):
+        rows_v, rows_i = probe_runs(loop, list(frequency))
+        voltage = os.path.join(self.folder, f"{name}_v.dat")
+        current = os.path.join(self.folder, f"{name}_i.dat")
+        write(voltage, [(f, values[:2]) for f, values in rows_v], ["v1", "i1"])
+        write(current, rows_i, ["v2", "i2"])
+        return voltage, current
+
+    def test_sign_of_both_loops(self):
+        print("loopgain: sign near DC of a positive and a negative loop gain")
+        for gain, expected in ((1000.0, 1), (-770.0, -1), (3.0, 1), (-1.5, -1)):
+            loop = lambda f, gain=gain: two_pole(f, gain=gain)
+            sign, frequency = loopgain.gain_sign(*self.write_sign_runs(loop))
+            self.assertEqual(sign, expected)
+            self.assertEqual(frequency, 1e-3)
+
+    def test_sign_of_an_unknown_phase_fails(self):
+        print("loopgain: a phase near 90 degrees at the lowest frequency has no sign")
+        self.assertEqual(loopgain.dc_sign(complex(10, 9)), 1)
+        self.assertEqual(loopgain.dc_sign(complex(-10, -9)), -1)
+        for value in (complex(1, 2), complex(-1, 2), complex(0, -5), 0j):
+            with self.assertRaises(loopgain.LoopDataError):
+                loopgain.dc_sign(value)
+
+    def test_sign_runs_missing_or_garbled(self):
+        print("loopgain: missing, garbled or unmatched sign runs must fail")
+        voltage, current = self.write_sign_runs(two_pole)
+        with self.assertRaises(loopgain.LoopDataError):
+            loopgain.gain_sign(voltage, os.path.join(self.folder, "none.dat"))
+        _, other = self.write_sign_runs(two_pole, frequency=(1e-3, 2e-2), name="other")
+        with self.assertRaises(loopgain.LoopDataError):
+            loopgain.gain_sign(voltage, other)
+        with open(current, "w") as handle:
+            handle.write(" frequency v2 v2 i2 i2\n1e-3 0.1 0.2 0.3\n1e-2 0.1 0.2 0.3 0.4\n")
+        with self.assertRaises(loopgain.LoopDataError):
+            loopgain.gain_sign(voltage, current)
+
+    def test_report_prints_sign(self):
+        print("loopgain: the report carries the sign")
+        import contextlib
+        import io
+        result = self.run_loop(two_pole)
+        result["gain_sign"] = -1
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            loopgain.report(result)
+        self.assertIn("gain_sign = -1\n", printed.getvalue())
+
     def test_no_crossing(self):
         print("loopgain: a loop that never crosses unity must fail")
         with self.assertRaises(loopgain.LoopDataError):

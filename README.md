@@ -5,6 +5,34 @@ of a mixed-signal SoC into a 1.200 V analog core supply for loads of 0 to 20 mA,
 external 0.47 to 1 uF ceramic capacitor. Its main figure is output accuracy after production
 trim, which a 5-bit code on the feedback divider sets in 0.4% steps.
 
+## Placing the macro
+
+The macro `jerboa_ldo` is 366.9 um wide and 222.1 um high. `make layout` draws it into
+`build/gds/jerboa_ldo.gds` (with its three leaves beside it), and `layout/jerboa_ldo.lef` is its
+LEF abstract, written from that GDS by `layout/lef.py` (`make lef`; `make lef-update` refreshes
+the committed copy). No GDS is committed. The supply pins sit on TopMetal1 at the top edge, and
+the signal pins on Metal4 at the left edge:
+
+| Pin | Layer, edge | Box (um) | Level | Notes |
+|---|---|---|---|---|
+| vin | TopMetal1, top | 300.51-306.51, 203.11-222.11 | 3.0 to 3.6 V | I/O rail, 60 mA in a short |
+| vout | TopMetal1, top | 361.91-366.91, 203.11-222.11 | 1.200 V | 0.47 to 1 uF ceramic to vss (10 mOhm, 1 nH) |
+| vss | TopMetal1, top | 150.20-160.20, 210.11-222.11 | 0 V | |
+| vref | Metal4, left | 0-2, 120.02-120.62 | 0.90 V | MOS gate, driven through up to 10 kOhm |
+| en | Metal4, left | 0-2, 108.02-108.62 | vin-level CMOS | low: reference off, pass gate held at vss |
+| trim4..trim0 | Metal4, left | 0-2, y centres 159.67 to 149.67 in 2.5 um steps | vin-level CMOS | binary, trim4 is the MSB, a higher code gives a higher output |
+
+The abstract blocks Metal1 to TopMetal1 over the cell except at the pins, so TopMetal2 may pass
+over it. Wire vin and vout with at least 4 um of TopMetal1. The feedback divider is taken at the
+vout pin, so the drop along the macro's own output strap is inside the loop.
+
+The output is 1.200 V / (1 - 0.004 (code - 16)) in a part without mismatch, so code 16 gives
+1.200 V and the reach is -6.0% to +6.4%.
+
+![macro layout](doc/macro_layout.png)
+
+## Circuit
+
 The pass device is an sg13_hv NMOS source follower. Its gate is driven at low impedance by an
 sg13_hv common-source stage whose load is an hv PMOS current source I_P in parallel with R_L
 from gate to output. The first stage of the error amplifier, an sg13_lv NMOS pair with an lv
@@ -31,20 +59,6 @@ feeds a PTAT current limit, and a VGS/R reference with a start-up leg biases eve
                  └───────────────────────────┘     │ and a 32-tap hv tree    │
                                                    └─────────────────────────┘
 ```
-
-## Pins
-
-| Pin | Level | Notes |
-|---|---|---|
-| vin | 3.0 to 3.6 V | I/O rail |
-| vout | 1.200 V | 0.47 to 1 uF ceramic to vss (10 mOhm, 1 nH) |
-| vss | 0 V | |
-| vref | 0.90 V | MOS gate, driven through up to 10 kOhm |
-| en | vin-level CMOS | low: reference off, pass gate held at vss |
-| trim4..trim0 | vin-level CMOS | binary, trim4 is the MSB, a higher code gives a higher output |
-
-The output is 1.200 V / (1 - 0.004 (code - 16)) in a part without mismatch, so code 16 gives
-1.200 V and the reach is -6.0% to +6.4%.
 
 ## Results
 
@@ -116,29 +130,32 @@ A transient that ngspice stops with a time step too small during power-up is run
 shorter steps by the bench's command, which says so in its log (failure note F-19). In the runs
 above this happened in a few runs of each corner.
 
-## Core layout
+## Layout
 
-`layout/jerboa_core.py` draws the core with klayout.db from the kit's PCells, one device at a
-time, and wires it itself. It places three groups side by side, each drawn by a file of its own:
-`layout/bias.py` (the 25-unit PMOS array of the bias and the pull-up I_P with dummies, the
-reference and R_L resistor row with dummies, the start-up leg, the enable buffer and the pbias
-capacitor), `layout/amplifier.py` (the ABBA input pair with dummies, the tail, the interdigitated
-mirror with the transconductor, and the 1 to 16 hv mirror with its diode in the middle) and
-`layout/limit.py` (the 3 by 3 current-limit array with the single unit in the centre, each unit
-in its own n-well with a tie ring, the sinks and the 3 pF capacitor). `layout/parts.py` holds the
-small drawing steps they share. The groups meet on Metal3 and Metal4 tracks above them, where the
-ports vin, vout, vss, vref, fb, gate, sense and en are labelled.
+Each leaf is drawn with klayout.db from the kit's PCells, one device at a time, and wired by its
+own script; `layout/jerboa_ldo.py` places the three leaves and wires them. `layout/parts.py`
+holds the small drawing steps they share.
 
-![core layout](doc/core_layout.png)
+| Cell | Script | Size | Contents |
+|---|---|---|---|
+| jerboa_core | `layout/jerboa_core.py` with `bias.py`, `amplifier.py`, `limit.py` | 367 x 129 um | bias with the 25-unit PMOS array, pull-up I_P, resistor row and start-up leg; the ABBA input pair, mirror and 1 to 16 hv mirror; the 3 by 3 current-limit array and its 3 pF capacitor; ports on Metal4 tracks along the top |
+| jerboa_pass | `layout/jerboa_pass.py` | 119.5 x 71.4 um | the 700 um follower as 35 fingers of 20 um in a tie ring, the ten rsil strips of R_S, the bleeder, and straps sized for 60 mA |
+| jerboa_divider | `layout/jerboa_divider.py` | 139.2 x 54.2 um | 332 rppd units in seven rows of 43 and a tap row of 31 with end dummies, upper and lower parts on one centroid, the five-level tree |
+| jerboa_ldo | `layout/jerboa_ldo.py` | 366.9 x 222.1 um | the core along the bottom, the divider and the pass group above it |
 
-The core is 367 um by 129 um (`make layout`, picture by `make picture`). `signoff run
-signoff/jerboa_core.toml` finds no DRC item, matches LVS, extracts it and judges the core on its
-own. `make rules` measures LU.b and the wide-line spacings on the finished GDS with
-`layout/rules.py`: the largest distance from N+ active outside a well to a substrate tie is
-8.2 um (limit 20 um), the least space beside Metal1 wider than 0.3 um is 0.32 um (limit 0.22 um),
-beside Metal4 and Metal5 wider than 0.39 um 1.4 um and 1.0 um (limit 0.24 um), and no Metal2 or
-Metal3 line wider than 0.39 um, no line wider than 10 um and no TopMetal2 has a neighbour within
-2 um of its rule. Antenna and density rules are not run on the core.
+Every leaf and the macro have a configuration of their own in `signoff/`, which finds no DRC
+item, matches LVS, extracts the cell and judges one row on it. `make rules` measures LU.b and the
+wide-line spacings on the finished macro with `layout/rules.py`: the largest distance from N+
+active outside a well to a substrate tie is 12.0 um (limit 20 um), the least space beside Metal1
+wider than 0.3 um is 0.32 um (limit 0.22 um) and beside Metal2 to Metal5 wider than 0.39 um
+0.28 um (limit 0.24 um), and no line wider than 10 um and no TopMetal2 has a neighbour within
+2 um of its rule. Antenna and density rules are not run.
+
+Extraction here gives capacitance only, so `make kelvin` measures the metal resistance that the
+load current shares with each tap of the current limit on the finished macro, with KLayout's
+resistance extractor and the kit's sheet and via resistances (`layout/kelvin.py`). The vin tap
+shares 0.012 mOhm and the sense tap 0.004 mOhm, which moves the 1.83 Ohm limit by less than
+0.001%; the check fails above 5 mOhm.
 
 ## Use
 
@@ -150,15 +167,19 @@ While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core and runs the function bench at the typical corner |
-| `make test` | runs everything CI runs: unit tests, the generated-netlist check, the core drawing and its rule script, the model's and the trim routine's self-checking benches, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | draws every cell and runs the function bench at the typical corner |
+| `make test` | runs everything CI runs: unit tests, the generated-netlist check, the drawing of every cell, the LEF, the rule script and the Kelvin check on the macro, the model's and the trim routine's self-checking benches, `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make model-check` | runs the model's self-checking bench in Icarus |
 | `make tester-check` | runs the trim routine's self-checking bench around the model |
 | `make model-typical` | characterises the model at the typical corner and writes `model/typical/jerboa_params.svh` |
 | `make spreads` | runs 30 mismatch samples of bench spread and writes the part spreads `model/spreads.csv` |
-| `make layout` | draws the core into `build/gds/jerboa_core.gds` |
-| `make rules` | measures LU.b and the wide-line spacings on the drawn core |
-| `make picture` | redraws `doc/core_layout.png` |
+| `make layout` | draws the core, the pass group, the divider and the macro into `build/gds/` |
+| `make lef` | writes the macro's LEF abstract `build/lef/jerboa_ldo.lef` from its GDS |
+| `make lef-update` | copies it to the committed `layout/jerboa_ldo.lef` |
+| `make rules` | measures LU.b and the wide-line spacings on the drawn macro |
+| `make kelvin` | measures the metal resistance shared by the load current and the current limit's taps |
+| `make picture` | redraws `doc/core_layout.png` and `doc/macro_layout.png` |
+| `make loop-trace` | prints the return ratio of each path from the output to the gate, on the schematic, into `doc/loop_trace.txt` |
 | `make blocks` | runs each block bench at the typical corner |
 | `make crossings` | runs each block bench and the function bench at the crossed corners and writes `doc/crossings.txt` |
 | `make stress` | writes the device stress table `doc/device_stress.rst` |
