@@ -251,9 +251,9 @@ SOURCES = {
 def params_text(parameters, corner):
     lines = [
         f"// jerboa-rail model parameters, corner {corner}",
-        "// Written by benches/model.py (bench model) from simulations of the extracted core with the",
-        "// schematic pass device and divider. model/typical/jerboa_params.svh is this file from the",
-        "// typical corner, copied by make model-typical. Do not edit; run the bench again.",
+        "// Written by benches/model.py (bench model) from simulations of the extracted core, pass",
+        "// group and divider. model/typical/jerboa_params.svh is this file from the typical corner,",
+        "// copied by make model-typical. Do not edit; run the bench again.",
     ]
     for name, value in parameters.items():
         lines.append(f"`define JERBOA_{name} {value:.9e}  // {SOURCES[name]}")

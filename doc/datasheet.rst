@@ -7,10 +7,11 @@ for analog cores from the 3.0 to 3.6 V I/O rail, at loads of 0 to 20 mA, with an
 the production tester sets once for each part. A real-number SystemVerilog model stands in for
 the transistors in chip-level runs.
 
-Each figure names the run that made it and says where it comes from: the extracted core (bias,
-error amplifier and current-limit sense, drawn, with the schematic pass device and divider and
-their estimated wire loads), or the real-number model. The corners are typical (tt, 3.3 V, 27 C),
-slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
+Each figure names the run that made it and says where it comes from: the extracted leaves (the
+core, the pass group and the divider, each drawn and extracted with capacitance only, in one
+netlist), the whole extracted macro, or the real-number model. The corners are typical (tt,
+3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs passives, 3.6 V,
+105 C).
 
 Operation
 ---------
@@ -75,8 +76,10 @@ macro holds no logic of its own.
 Electrical characteristics
 --------------------------
 
-Every figure in this table simulates the extracted core. The last row compares the model with
-the extracted core.
+Every figure in this table simulates the three extracted leaves (``signoff run
+signoff/jerboa.toml``), except the short on the whole macro, which simulates the extracted macro
+(``signoff run signoff/jerboa_ldo.toml``). The last row compares the model with the extracted
+leaves.
 
 
 .. list-table::

@@ -1,16 +1,16 @@
 // jerboa-rail model parameters, corner typical
-// Written by benches/model.py (bench model) from simulations of the extracted core with the
-// schematic pass device and divider. model/typical/jerboa_params.svh is this file from the
-// typical corner, copied by make model-typical. Do not edit; run the bench again.
-`define JERBOA_OFFSET -6.602701228e-04  // codes 8 and 24 at the trim load, run char
-`define JERBOA_STEP 3.005573887e-03  // codes 8 and 24 at the trim load, run char
+// Written by benches/model.py (bench model) from simulations of the extracted core, pass
+// group and divider. model/typical/jerboa_params.svh is this file from the typical corner,
+// copied by make model-typical. Do not edit; run the bench again.
+`define JERBOA_OFFSET -7.120433316e-04  // codes 8 and 24 at the trim load, run char
+`define JERBOA_STEP 3.005807226e-03  // codes 8 and 24 at the trim load, run char
 `define JERBOA_LINE 3.366666667e-04  // code 16 at 3.0 and 3.6 V, run char
 `define JERBOA_VIN_SET 3.300000000e+00  // supply of the corner
 `define JERBOA_I_TRIM 4.500000000e-03  // trim load of the tester condition
-`define JERBOA_T0 4.308203804e+02  // loop gain at the lowest frequency, run loop/small_signal
-`define JERBOA_G_OUT 9.621615116e-03  // 2 pi f_out 0.47 uF - 1/RDIV, f_out the loop gain's -3 dB point, run loop/small_signal
+`define JERBOA_T0 4.433708273e+02  // loop gain at the lowest frequency, run loop/small_signal
+`define JERBOA_G_OUT 9.167042743e-03  // 2 pi f_out 0.47 uF - 1/RDIV, f_out the loop gain's -3 dB point, run loop/small_signal
 `define JERBOA_F_FIRST 3.747572125e+06  // excess phase of the loop gain, run loop/small_signal
-`define JERBOA_F_GATE 9.857119009e+07  // excess phase of the loop gain, run loop/small_signal
-`define JERBOA_VGS_PASS 1.005969000e+00  // pass VGS at code 16 and the trim load, run char
-`define JERBOA_G_PASS 6.498488577e-02  // 15.5 mA over the pass VGS from the trim load to 20 mA, run char
-`define JERBOA_ILIM 4.358643000e-02  // settled short of 0.1 Ohm, run char
+`define JERBOA_F_GATE 1.181680313e+08  // excess phase of the loop gain, run loop/small_signal
+`define JERBOA_VGS_PASS 1.012394000e+00  // pass VGS at code 16 and the trim load, run char
+`define JERBOA_G_PASS 6.438909290e-02  // 15.5 mA over the pass VGS from the trim load to 20 mA, run char
+`define JERBOA_ILIM 4.359928000e-02  // settled short of 0.1 Ohm, run char

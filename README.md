@@ -106,25 +106,39 @@ the extracted core renumbers its devices. A copy of the bench that also summed t
 currents, run once on the schematic at slow_cold with 10 samples, read -4.3% to +3.4% from the
 replica.
 
-Wall time of one `signoff sim` of each bench at the typical corner, on this machine's 8 cores,
-where the runs of a bench go in parallel:
+Time of one `signoff sim` of each bench at the typical corner on this machine. The first block
+was taken on 8 cores, where the runs of a bench go in parallel, with the extracted core and the
+schematic pass device and divider. The second block lists what this macro added, each taken with
+`-j 1` and all three leaves extracted, so its wall time is its CPU time; the loop bench's
+mismatch row and the start-up fault's new bench are among them.
 
-| Bench | Runs at a corner | Wall time |
-|---|---|---|
-| function | 1 | 22 s |
-| startup | 1 (four parts) | 161 s |
-| loop | 8 | 19 s |
-| psrr | 1 | 16 s |
-| load_step | 1 | 20 s |
-| load_reg | 1 | 25 s |
-| line_reg | 1 | 22 s |
-| short | 1 | 24 s |
-| iq | 1 | 24 s |
-| headroom | 10 samples | 43 s |
-| trim | 10 samples | 261 s |
-| model | 1 (four ngspice runs, two at a time, and Icarus) | 143 s |
-| trim_tx | 1 | 64 to 79 s |
-| trim_model | 1,000 parts in 4 Icarus runs | 79 s |
+| Bench | Configuration | Runs at a corner | Time |
+|---|---|---|---|
+| function | jerboa | 1 | 22 s |
+| startup | jerboa | 1 (four parts) | 161 s |
+| loop, rows phase_margin and loop_gain | jerboa | 8 | 19 s |
+| psrr | jerboa | 1 | 16 s |
+| load_step | jerboa | 1 | 20 s |
+| load_reg | jerboa | 1 | 25 s |
+| line_reg | jerboa | 1 | 22 s |
+| short | jerboa | 1 | 24 s |
+| iq | jerboa | 1 | 24 s |
+| headroom | jerboa | 10 samples | 43 s |
+| trim | jerboa | 10 samples | 261 s |
+| model | jerboa | 1 (four ngspice runs, two at a time, and Icarus) | 143 s |
+| trim_tx | jerboa | 1 | 64 to 79 s |
+| trim_model | jerboa | 1,000 parts in 4 Icarus runs | 79 s |
+| loop, row phase_margin_mismatch | jerboa | 10 samples | 441 s CPU (458 s at fast_hot, 515 s at slow_cold) |
+| core (now raising en with the supply present) | jerboa_core | 1 | 14 s (slow_cold) |
+| pass | jerboa_pass | 1 | 3 s |
+| ratio | jerboa_divider | 1 | 7 s |
+| short on the whole macro | jerboa_ldo | 1 | 47 s |
+| `make kelvin` | | 2 extractions and solves | 55 s |
+| `make lef` | | 1 | 1 s |
+| `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s |
+
+The start-up fault is now caught by the core bench (`signoff/jerboa_core.toml`) instead of the
+start-up bench, which saves about 430 s of CI by the times above.
 
 A transient that ngspice stops with a time step too small during power-up is run again with
 shorter steps by the bench's command, which says so in its log (failure note F-19). In the runs
@@ -216,18 +230,23 @@ routine is a tester bench. So it has no OpenROAD flow and no timing.
 
 ## Status
 
-Everything the specification asks for is built: every analog block as transistors, the drawn
-core signed off with its layout and simulated extracted in every row, a bench for every row, the
-real-number model with its characterisation, the tester routine on the model and on transistors,
-two planted circuit faults, one planted logic fault and one planted layout fault. `signoff/pending` holds the
-stretch row line_regulation, which is missed at typical and fast_hot.
+Everything the specification asks for is built, and the macro is whole: every analog block as
+transistors, the core, the pass group and the divider drawn and signed off in their own
+configurations, the macro that places them signed off with its LEF abstract and the short on the
+whole extracted macro, every row simulated with all three leaves extracted, the real-number model
+with its characterisation, and the tester routine on the model and on transistors.
+`signoff/pending` holds the stretch row line_regulation, which is missed at typical and fast_hot,
+and the later work that is not built: the power-down with a defined wake-up and its ready output,
+and the dynamic-load transient enhancer.
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| `tests/faults/startup_leg_open.patch` | the start-up injector drives an unused net, in the schematic and the drawn bias group | startup row |
+| `tests/faults/startup_leg_open.patch` | the start-up injector drives an unused net, in the schematic and the drawn bias group | core_regulation row (core bench, en raised with the supply present) |
 | `tests/faults/trim3_select_swapped.patch` | trim3's buffer outputs are swapped, so each code selects the tap of code XOR 8; moves the model's OFFSET from -0.066% to -3.18% | function row |
 | `tests/faults/routine_rounds_down.patch` | the trim routine truncates the interpolated code instead of rounding it | `make tester-check` (37 parts of which 14 fail) |
 | `tests/faults/tail_via_missing.patch` | the via joining the tail to the input pair is left out of the drawing | LVS of the core |
+| `tests/faults/divider_tap_off_by_one.patch` | code 16's first-level switch of the drawn divider is wired to the next tap down | tap_ratio row of the divider (0.40% against 0.1%) |
+| `tests/faults/vin_tap_on_feed.patch` | the current limit's vin side is taken off the vin pin stub, through the feed | `make kelvin` (130 mOhm against 5 mOhm) |
 
 Two runs of `.ci/run` on a clean clone, with an empty HOME, took 1,254 s and 1,371 s on this
 machine's 8 cores, the planted faults included; the second had the locked limits beside the clone,
@@ -238,7 +257,7 @@ and its lock check passed.
 | Folder | Contents |
 |---|---|
 | `circuit/` | one hand-written SPICE subcircuit a block, and the divider's generator beside its output |
-| `layout/` | the core's drawing script, its group files, the rule script and the picture script |
+| `layout/` | the drawing scripts of the core and its groups, the pass group, the divider and the macro, the committed LEF abstract, the LEF writer, the rule script, the Kelvin check and the picture script |
 | `benches/` | ngspice decks of the sign-off rows, the bench fixture, and the measurement scripts |
 | `benches/blocks/` | block benches and their corner runner |
 | `model/` | the real-number model, its code-sweep bench, its self-checking bench, the typical parameter set and the part spreads |
