@@ -202,12 +202,13 @@ While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at
 
 CI runs `.ci/run`, which calls `make test`.
 
-`make crossings` was run once on the drawn core. The bias, divider and current-limit block
-benches (on their schematic blocks) and the function bench (on the extracted core) work at all
-eight crossed corners (typical, slow_cold, fast_hot, slow_hot_low, fast_cold_high, fast_hot_low,
-slow_cold_bcs and fast_hot_wcs). The function bench's error is at most 0.47% there (slow_hot_low),
-and the block bench of the current limit reads 37.8 to 52.7 mA. The results are in
-`doc/crossings.txt`.
+`make crossings` was run once on the drawn macro's leaves. Every block bench and the function
+bench read the extracted core, pass group and divider (the bias and current-limit sense blocks
+are schematic), at all eight crossed corners (typical, slow_cold, fast_hot, slow_hot_low,
+fast_cold_high, fast_hot_low, slow_cold_bcs and fast_hot_wcs). The function bench's error is at
+most 0.48% there (slow_hot_low), and the block bench of the current limit reads 37.8 to 52.7 mA.
+Two function runs (typical and slow_cold_bcs) stopped with a time step too small at power-up and
+finished when repeated with steps of at most 0.5 us. The results are in `doc/crossings.txt`.
 
 ## Model and tester routine
 
