@@ -68,11 +68,24 @@ tester-check:
 	iverilog -g2012 -I model/typical -o build/tester/trim_routine_tb model/jerboa_ldo.sv tester/trim_routine.sv tester/trim_routine_tb.sv
 	vvp -n build/tester/trim_routine_tb
 
+# Every configuration runs at once, each into its own log, so the small ones fill the cores
+# that the main configuration leaves idle while its last long runs finish; the logs are then
+# printed in order, and any configuration that did not pass fails the target.
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		rm -f build/signoff-logs/$$name.rc; \
+		( $(SIGNOFF) run $$config > build/signoff-logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "make: signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		cat build/signoff-logs/$$name.log; \
+		rc=$$(cat build/signoff-logs/$$name.rc 2>/dev/null || echo missing); \
+		if [ "$$rc" != 0 ]; then echo "make: signoff run $$config exited with $$rc"; status=1; fi; \
+	done; exit $$status
 
 pending:
 	@echo "make: open items in signoff/pending"

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Small-signal bench started from a settled power-up"""
+"""Small-signal bench started from a regulating operating point or a settled power-up"""
 
 import argparse
 import os
@@ -12,6 +12,9 @@ import spicerun  # noqa: E402
 
 SETTLE_STOP = "400u"
 MATCH_V = 1e-3
+# what the small-signal decks print before they quit on an operating point outside the
+# regulating window
+NOT_REGULATING = "operating point is not regulating"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -83,11 +86,17 @@ def one_figure(found, name):
     return values[0]
 
 
-def small_signal(deck, parameters, header, netlist, folder, control=None):
+def small_signal(deck, parameters, header, netlist, folder, control=None, from_op=False):
     """Settle the deck's circuit from power-up, then run its control block on that state.
 
     A control block given here takes the place of the deck's own. Returns the settled output
     voltage and the figures that the control block printed.
+
+    With from_op, the control block first runs on the operating point that ngspice finds
+    unaided, and the deck's own check of its output voltage (it prints op_vout_v and quits
+    on a point outside the regulating window) decides: only a point outside the window is
+    settled from power-up as above (failure note F-32). The operating point's output is then
+    returned as the settled one.
     """
     with open(deck) as handle:
         circuit, own_control = split_deck(handle.read())
@@ -95,6 +104,18 @@ def small_signal(deck, parameters, header, netlist, folder, control=None):
     circuit = absolute_includes(circuit, os.path.dirname(os.path.abspath(deck)))
     front = ["* " + os.path.basename(deck), f".include {header}", f".include {netlist}"]
     front += parameters + circuit
+
+    if from_op:
+        try:
+            log = spicerun.run(folder, "unaided", front + [".control"] + control + [".endc", ".end"], "acbench")
+        except spicerun.RunError:
+            with open(os.path.join(folder, "unaided.log")) as handle:
+                if NOT_REGULATING not in handle.read():
+                    raise
+            print("acbench: the unaided operating point is not regulating; settling from power-up")
+        else:
+            found = figures(log)
+            return one_figure(found, "op_vout_v"), found
 
     # settle from power-up and keep every node voltage
     settle = front + [
@@ -135,7 +156,7 @@ def main(arguments):
     ]
 
     try:
-        settled, found = small_signal(options.deck, parameters, header, netlist, folder)
+        settled, found = small_signal(options.deck, parameters, header, netlist, folder, from_op=True)
         result = None
         if options.loop:
             result = loopgain.analyse(os.path.join(folder, "loop_v.dat"), os.path.join(folder, "loop_i.dat"))

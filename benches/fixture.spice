@@ -8,6 +8,13 @@ R1 source rail 0.1
 C1 rail vss 100n
 .ends supply
 
+* supply held at its level from time zero, for a transient from the operating point
+.subckt supply_held rail vss level=3.3
+V1 source vss dc {level}
+R1 source rail 0.1
+C1 rail vss 100n
+.ends supply_held
+
 * reference through its 10 kOhm source
 .subckt reference vref vss delay=1u edge=1u level=0.9
 V1 source vss dc {level} pwl(0 0 {delay} 0 {delay+edge} {level})
@@ -50,3 +57,9 @@ G2 esl vss flux vss 1
 .subckt electronic_load vout vss set
 B1 vout vss i = v(set) * tanh(v(vout, vss) / 50m)
 .ends electronic_load
+
+* reference held at its level from time zero, for a transient from the operating point
+.subckt reference_held vref vss level=0.9
+V1 source vss dc {level}
+R1 source vref 10k
+.ends reference_held

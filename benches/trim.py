@@ -24,7 +24,14 @@ EDGE = 1e-6
 RAMP = 100e-6
 LOAD_RISE = 10e-6
 STEP = 1e-6
+# Largest step of a search transient, which starts settled: 1, 5 and 10 us read all twelve
+# outputs of a verify transient at 105 C alike within 10 uV, and 20 us lost the 30 us windows.
+SETTLED_STEP = 5e-6
 REPRODUCE_V = 20e-6
+# The search starts each transient from the operating point with every source at its first
+# window's level, and holds that point to the first window's settled output: a point in the dead
+# or parked state reads far from it (failure note F-32).
+OP_MATCH_V = 1e-3
 
 
 class TrimError(Exception):
@@ -98,24 +105,50 @@ def labels_of(temps, windows):
     return [label(temp, number, window) for temp in temps for number, window in enumerate(windows)]
 
 
+def op_label(temp):
+    return f"t{temp:g}_op"
+
+
+def check_start(points, temps, windows):
+    """Fail unless each transient's operating point equals its first window's settled output."""
+    values = dict(points)
+    for temp in temps:
+        try:
+            start, settled = values[op_label(temp)], values[label(temp, 0, windows[0])]
+        except KeyError as error:
+            raise TrimError(f"point {error.args[0]} is missing") from None
+        if not abs(start - settled) <= OP_MATCH_V:
+            raise TrimError(f"the operating point at {temp:g} C gave {start} V against {settled} V "
+                            "settled in the first window: it is not the regulating state")
+
+
 def window_end(number):
     """End of window number; the first window also holds the power-up ramp."""
     return RAMP + (number + 1) * HOLD
 
 
-def pwl(values, start=0.0, rise=RAMP):
-    """PWL of one level per window, ramped from zero between start and start + rise."""
-    points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(start + rise, values[0])]
+def pwl(values, start=0.0, rise=RAMP, settled=False):
+    """PWL of one level per window, ramped from zero between start and start + rise.
+
+    A settled PWL holds the first level from time zero instead, for a transient that starts
+    from the operating point.
+    """
+    if settled:
+        points = [(0.0, values[0])]
+    else:
+        points = [(0.0, 0.0)] + ([(start, 0.0)] if start > 0 else []) + [(start + rise, values[0])]
     for index, value in enumerate(values[1:], start=1):
         points += [(window_end(index - 1), values[index - 1]), (window_end(index - 1) + EDGE, value)]
     return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in points) + ")"
 
 
-def circuit(root, header, netlist, windows, output="vout"):
+def circuit(root, header, netlist, windows, output="vout", settled=False):
     """The regulator in its tester fixture, with each window (code, vin, load) held for HOLD.
 
     The load is applied once the supply is up, as on the tester. The macro's output pin is
-    the node output, which a deck may join to vout through a meter.
+    the node output, which a deck may join to vout through a meter. A settled circuit holds
+    every source at its first window's level from time zero, for a transient that starts from
+    the operating point.
     """
     supply = [vin for _, vin, _ in windows]
     lines = [
@@ -123,31 +156,38 @@ def circuit(root, header, netlist, windows, output="vout"):
         f".include {netlist}",
         f".include {root}/circuit/jerboa_ldo.spice",
         f".include {root}/benches/fixture.spice",
-        f"Vsupply source 0 {pwl(supply)}",
+        f"Vsupply source 0 {pwl(supply, settled=settled)}",
         "Rsupply source vin 0.1",
         "Csupply vin 0 100n",
-        "Xref vref 0 reference",
+        "Xref vref 0 reference_held" if settled else "Xref vref 0 reference",
         "Ren vin en 1k",
         "Xcap vout 0 output_cap cout=0.47u",
-        f"Vload load_set 0 {pwl([load for _, _, load in windows], RAMP, LOAD_RISE)}",
+        f"Vload load_set 0 {pwl([load for _, _, load in windows], RAMP, LOAD_RISE, settled)}",
         "Xload vout 0 load_set electronic_load",
         f"Xdut vin {output} 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo",
     ]
     for index, shift in zip((4, 3, 2, 1, 0), range(5)):
         levels = [vin * bits(code)[shift] for code, vin, _ in windows]
-        lines += [f"Vtrim{index} pin{index} 0 {pwl(levels)}", f"Rtrim{index} pin{index} trim{index} 1k"]
+        lines += [f"Vtrim{index} pin{index} 0 {pwl(levels, settled=settled)}", f"Rtrim{index} pin{index} trim{index} 1k"]
     return lines
 
 
 def deck(root, header, netlist, temps, windows):
-    """Deck with one transient from power-up at each temperature.
+    """Deck with one transient from the operating point at each temperature.
 
-    The output is averaged over the last SETTLE of each window.
+    The output is printed at the operating point and averaged over the last SETTLE of each
+    window. Start-up from a supply ramped from zero is proved by the start-up and function
+    benches; here a power-up stopped a third of the runs with a time step too small (F-32).
     """
-    lines = ["* jerboa-rail trim search"] + circuit(root, header, netlist, windows)
+    lines = ["* jerboa-rail trim search"] + circuit(root, header, netlist, windows, settled=True)
     lines += [".save v(vout)", ".control", "set num_threads=1"]
     for temp in temps:
-        lines += [f"option temp={temp:g}", f"tran {STEP:g} {window_end(len(windows) - 1):.9g} uic"]
+        lines += [
+            f"option temp={temp:g}",
+            f"tran {SETTLED_STEP:g} {window_end(len(windows) - 1):.9g}",
+            "meas tran vo find v(vout) at=0",
+            f"echo \"trim_point {op_label(temp)} $&vo\"",
+        ]
         for number, window in enumerate(windows):
             finish = window_end(number)
             lines += [
@@ -159,20 +199,21 @@ def deck(root, header, netlist, temps, windows):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, labels):
+def simulate(folder, name, text, temps, windows):
     try:
         log = spicerun.run(folder, name, text.splitlines(), "trim", spicerun.RETRY_STEPS)
     except spicerun.RunError as error:
         raise TrimError(str(error)) from None
-    return parse_points(log, labels)
+    points = parse_points(log, [op_label(temp) for temp in temps] + labels_of(temps, windows))
+    check_start(points, temps, windows)
+    return points
 
 
 def probe(root, header, netlist, folder):
     """Outputs at the two probe codes at the tester condition."""
     probes = [(code, TRIM_VIN, TRIM_LOAD) for code in PROBE_CODES]
-    labels = labels_of([TRIM_TEMP], probes)
-    (_, v_first), (_, v_second) = simulate(folder, "probe", deck(root, header, netlist, [TRIM_TEMP], probes), labels)
-    return v_first, v_second
+    points = dict(simulate(folder, "probe", deck(root, header, netlist, [TRIM_TEMP], probes), [TRIM_TEMP], probes))
+    return points[label(TRIM_TEMP, 0, probes[0])], points[label(TRIM_TEMP, 1, probes[1])]
 
 
 def main():
@@ -193,8 +234,7 @@ def main():
         # repeat a probe, apply the code and read every condition
         windows = [(PROBE_CODES[0], TRIM_VIN, TRIM_LOAD), (code, TRIM_VIN, TRIM_LOAD)]
         windows += [(code, vin, load) for vin in SUPPLIES for load in LOADS]
-        labels = labels_of(TEMPS, windows)
-        results = dict(simulate(folder, "verify", deck(root, header, netlist, TEMPS, windows), labels))
+        results = dict(simulate(folder, "verify", deck(root, header, netlist, TEMPS, windows), TEMPS, windows))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -96,6 +96,19 @@ def nodes(prefix, count):
     return " ".join(f"{prefix}{index}" for index in reversed(range(count)))
 
 
+def sim_name(binary):
+    """The compiled routine as d_cosim must name it.
+
+    ngspice lowercases the strings of a .model line, sim_args included, so a path through a
+    folder with capitals never opens (failure note F-33). ngspice runs in the folder that holds
+    the binary, so the bare name serves, and it must be lowercase.
+    """
+    name = os.path.basename(binary)
+    if not name or name != name.lower():
+        raise TxError(f"d_cosim cannot open {binary!r}: ngspice lowercases its name")
+    return name
+
+
 def deck(root, header, netlist, binary, timing):
     """One transient: power-up, the routine at the tester condition, then the grid."""
     bits = timing["dac_bits"]
@@ -122,7 +135,7 @@ def deck(root, header, netlist, binary, timing):
         "",
         "* the routine in Icarus; its vectors list the most significant bit first",
         f"Aroutine [comp] [{nodes('d_trim', 5)} {nodes('d_dac', bits)} d_done d_miss] routine",
-        f".model routine d_cosim simulation=\"ivlng\" sim_args=[\"{binary}\"]",
+        f".model routine d_cosim simulation=\"ivlng\" sim_args=[\"{sim_name(binary)}\"]",
         "",
         "* trim pin drivers",
         "* The bridges give 0 or 1 V, scaled to the supply, so a pin stays at vin-level CMOS",

@@ -233,3 +233,35 @@ F-31. Tying R_L's lower end to vss removed the sign change and lost the margin.
    0.47 uF fell from 61.6, 53.9 and 70.3 degrees to 43.1, 35.1 and 54.5 (typical, slow_cold,
    fast_hot). R_L stays between the gate and the output, and the closed-loop proof stands with
    the mismatch row on the phase margin.
+
+CI with every leaf extracted
+----------------------------
+
+F-32. Power-ups that stopped with a time step too small made CI take 2,800 s.
+   The first CI run with all three leaves extracted spent 19,400 s of CPU in the main
+   configuration's benches, 10,355 s of it in the trim search. A stopped run is repeated whole
+   (F-19), and 15 of 30 probe transients, 34 of 90 verify transients and 12 of 30 untrimmed
+   runs stopped at 1 us steps, between 12 and 18 us of the ramp; one of them stopped again at
+   0.5 us and finished at 0.3 us, after 530 s. Replacing one leaf of a stopped deck by its
+   schematic, or shortening the transient, let it finish, so the stop follows the step sequence
+   more than any one net. The trim search and the untrimmed bench, which judge settled outputs,
+   now start each transient from the operating point with every source at its first level, and
+   each holds that point to the settled output (1 mV), which a dead or parked state cannot
+   meet. In all 30 samples at the three corners the operating point equalled the first
+   window's output to 10 uV and no transient stopped; the accuracy figures at typical did not
+   change in the fourth digit. The settled search runs with steps of up to 5 us. The loop and
+   supply-rejection benches now take the operating point that ngspice finds when the deck's
+   window check passes, which it did in all 24 nominal runs tried, and settle from power-up
+   only otherwise. Start-up from a supply ramped from zero stays proved by the start-up,
+   function, core and gate-drive benches.
+
+F-33. The tester routine on transistors found no routine in a clone with capitals in its path.
+   ngspice lowercases the strings of a .model line, so d_cosim's sim_args named a folder that
+   does not exist, and the routine printed nothing. The deck now names the compiled routine
+   by its lowercase file name, which ngspice finds in the run folder where it runs, and the
+   bench refuses a name with capitals.
+
+F-34. The select-line fault stopped failing once the divider was drawn.
+   The fault swapped trim3's buffer outputs in the schematic only, and the main configuration
+   now simulates the extracted divider, so the function row passed with the fault planted. The
+   patch now swaps them in the drawn divider as well, and the fault redraws the layout.

@@ -1,12 +1,29 @@
 """Settled-state small-signal bench helpers"""
 
 import os
+import stat
 import sys
 import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import acbench  # noqa: E402
+import spicerun  # noqa: E402
+
+# ngspice stand-in: the unaided run answers by MODE, the power-up settles at 1.2 V and writes
+# its node voltages, and the run on that state reads 1.2004 V
+FAKE = """#!/bin/sh
+case "$2" in
+*unaided.sp)
+    case "$MODE" in
+    good) echo "op_vout_v = 1.2003"; exit 0;;
+    dead) echo "loop: operating point is not regulating"; exit 1;;
+    *) echo "some other error"; exit 1;;
+    esac;;
+*settle.sp) echo "settled_vout_v = 1.2"; printf '.ic v(vout) = 1.2\\n' > settled.ic;;
+*) echo "op_vout_v = 1.2004";;
+esac
+"""
 
 
 class SplitDeckTest(unittest.TestCase):
@@ -64,6 +81,47 @@ class FigureTest(unittest.TestCase):
             acbench.one_figure([("a", 1.0)], "b")
         with self.assertRaises(acbench.BenchError):
             acbench.one_figure([("a", 1.0), ("a", 2.0)], "a")
+
+
+class FromOperatingPointTest(unittest.TestCase):
+    def setUp(self):
+        self.path = os.environ["PATH"]
+        self.folder = tempfile.mkdtemp()
+        fake = os.path.join(self.folder, "ngspice")
+        with open(fake, "w") as handle:
+            handle.write(FAKE)
+        os.chmod(fake, os.stat(fake).st_mode | stat.S_IEXEC)
+        os.environ["PATH"] = self.folder + os.pathsep + self.path
+        self.deck = os.path.join(self.folder, "bench.sp")
+        with open(self.deck, "w") as handle:
+            handle.write("* bench\nR1 vout 0 1k\n.control\nop\n.endc\n.end\n")
+
+    def tearDown(self):
+        os.environ["PATH"] = self.path
+        os.environ.pop("MODE", None)
+
+    def run_bench(self, mode):
+        os.environ["MODE"] = mode
+        return acbench.small_signal(self.deck, [], "header.spice", "cells.spice", self.folder, from_op=True)
+
+    def test_regulating_point_is_kept(self):
+        print("acbench: a regulating unaided operating point is used without a power-up")
+        settled, found = self.run_bench("good")
+        self.assertEqual(settled, 1.2003)
+        self.assertEqual(found, [("op_vout_v", 1.2003)])
+        self.assertFalse(os.path.exists(os.path.join(self.folder, "settle.sp")))
+
+    def test_dead_point_settles_from_power_up(self):
+        print("acbench: an unaided point outside the window is settled from power-up")
+        settled, found = self.run_bench("dead")
+        self.assertEqual(settled, 1.2)
+        self.assertEqual(found, [("op_vout_v", 1.2004)])
+        self.assertTrue(os.path.exists(os.path.join(self.folder, "settle.sp")))
+
+    def test_other_error_fails(self):
+        print("acbench: any other failure of the unaided run must fail")
+        with self.assertRaises(spicerun.RunError):
+            self.run_bench("broken")
 
 
 if __name__ == "__main__":

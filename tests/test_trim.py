@@ -103,5 +103,39 @@ class ParseTest(unittest.TestCase):
             trim.parse_points("trim_point a 0.0001\n", ["a"])
 
 
+class StartTest(unittest.TestCase):
+    windows = [(8, 3.3, 4.5e-3), (24, 3.3, 4.5e-3)]
+
+    def points(self, start, settled):
+        return [(trim.op_label(27.0), start), (trim.label(27.0, 0, self.windows[0]), settled),
+                (trim.label(27.0, 1, self.windows[1]), 1.24)]
+
+    def test_operating_point_matches(self):
+        print("trim: an operating point within 1 mV of the first window passes")
+        trim.check_start(self.points(1.1630, 1.1635), [27.0], self.windows)
+        trim.check_start(self.points(1.1635, 1.1630), [27.0], self.windows)
+
+    def test_operating_point_off(self):
+        print("trim: an operating point 2 mV off, either way, or missing must fail")
+        for start, settled in ((1.1650, 1.1630), (1.1630, 1.1650)):
+            with self.assertRaises(trim.TrimError):
+                trim.check_start(self.points(start, settled), [27.0], self.windows)
+        with self.assertRaises(trim.TrimError):
+            trim.check_start(self.points(1.163, 1.163)[1:], [27.0], self.windows)
+        with self.assertRaises(trim.TrimError):
+            trim.check_start(self.points(float("nan"), 1.163), [27.0], self.windows)
+
+    def test_deck_starts_settled(self):
+        print("trim: the deck starts from the operating point with every source at its first level")
+        text = trim.deck("/root", "header.spice", "cells.spice", [27.0], self.windows)
+        self.assertNotIn("uic", text)
+        self.assertIn("Xref vref 0 reference_held", text)
+        self.assertIn("Vsupply source 0 pwl(0 3.3 ", text)
+        self.assertIn("Vload load_set 0 pwl(0 0.0045 ", text)
+        self.assertIn('echo "trim_point t27_op $&vo"', text)
+        self.assertEqual(trim.pwl([3.3, 3.0], settled=True), "pwl(0 3.3 0.0002 3.3 0.000201 3)")
+        self.assertEqual(trim.pwl([3.3, 3.0]), "pwl(0 0 0.0001 3.3 0.0002 3.3 0.000201 3)")
+
+
 if __name__ == "__main__":
     unittest.main()

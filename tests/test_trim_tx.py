@@ -89,6 +89,17 @@ class DeckTest(unittest.TestCase):
         with self.assertRaises(trim_tx.TxError):
             trim_tx.pwl([(0.0, 0.0), (6e-4, 3.3)], [3.0], 5e-4)
 
+    def test_binary_named_in_run_folder(self):
+        print("trim_tx: d_cosim names the routine without the folder, which ngspice would lowercase")
+        timing = trim_tx.routine_timing(ROUTINE_TEXT, TOP_TEXT)
+        lines = trim_tx.deck("/root", "header.spice", "cells.spice", "/tmp/tmp.AbCd/run/trim_tx_top", timing)
+        model = next(line for line in lines if line.startswith(".model routine"))
+        self.assertIn('sim_args=["trim_tx_top"]', model)
+        self.assertNotIn("AbCd", model)
+        for bad in ("/tmp/run/Trim_Tx_Top", "/tmp/run/"):
+            with self.assertRaises(trim_tx.TxError):
+                trim_tx.sim_name(bad)
+
     def test_deck_order(self):
         timing = trim_tx.routine_timing(ROUTINE_TEXT, TOP_TEXT)
         lines = trim_tx.deck("/root", "header.spice", "cells.spice", "/run/trim_tx_top", timing)
