@@ -160,7 +160,7 @@ def main(arguments):
         result = None
         if options.loop:
             result = loopgain.analyse(os.path.join(folder, "loop_v.dat"), os.path.join(folder, "loop_i.dat"))
-            result["gain_sign"], _ = loopgain.gain_sign(os.path.join(folder, "loop_dc_v.dat"), os.path.join(folder, "loop_dc_i.dat"))
+            result["gain_sign"], _ = loopgain.gain_sign(os.path.join(folder, "loop_v.dat"), os.path.join(folder, "loop_i.dat"))
     except (BenchError, spicerun.RunError, loopgain.LoopDataError, OSError) as error:
         print(f"acbench: {error}", file=sys.stderr)
         return 1

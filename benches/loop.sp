@@ -37,23 +37,14 @@ if vout_op > 1.3
 end
 
 * inject a voltage, then a current
-ac dec 40 1 1g
+* The sweep starts at 1 mHz for the sign of the gain near DC: the local loop through the
+* supply and R_L can put a pole of the opened loop below 1 Hz. The figures read it from 1 Hz.
+ac dec 40 1m 1g
 let drive = v(gate) - v(vout)
 wrdata loop_v.dat v(fbamp) i(vprobe) drive v(fbtap) v(vout)
 alter vprobe ac = 0
 alter iprobe ac = 1
-ac dec 40 1 1g
+ac dec 40 1m 1g
 wrdata loop_i.dat v(fbamp) i(vprobe)
-
-* repeat both near DC for the sign of the gain
-* The local loop through the supply and R_L can put a pole of the opened loop below 1 Hz.
-alter iprobe ac = 0
-alter vprobe ac = 1
-ac dec 1 1m 10m
-wrdata loop_dc_v.dat v(fbamp) i(vprobe)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 1 1m 10m
-wrdata loop_dc_i.dat v(fbamp) i(vprobe)
 .endc
 .end

@@ -9,6 +9,10 @@ import sys
 
 # phases within this of 0 or 180 degrees count as a real gain at the lowest frequency
 SIGN_SLACK_DEG = 45.0
+# The loop bench sweeps from 1 mHz, so that one pair of runs also gives the sign near DC. The
+# figures, the model's fit and the plots read the sweep from 1 Hz up, as before the sign was
+# taken from the same runs.
+SWEEP_START_HZ = 1.0
 
 
 class LoopDataError(Exception):
@@ -110,11 +114,19 @@ def same_points(frequency, frequency_2):
         raise LoopDataError("the two runs have different frequency points")
 
 
-def loop_data(voltage_path, current_path):
-    """Frequency, loop gain and the voltage run's columns of a two-run Tian probe."""
+def loop_data(voltage_path, current_path, start=SWEEP_START_HZ):
+    """Frequency, loop gain and the voltage run's columns of a two-run Tian probe.
+
+    Points below start (within rounding) are left out.
+    """
     frequency, (v1, i1, vgs, vfbd, vout) = read_columns(voltage_path, 5)
     frequency_2, (v2, i2) = read_columns(current_path, 2)
     same_points(frequency, frequency_2)
+    keep = [index for index, value in enumerate(frequency) if value >= start * (1 - 1e-6)]
+    if len(keep) < 2:
+        raise LoopDataError(f"fewer than two frequency points from {start:g} Hz")
+    frequency, v1, i1, vgs, vfbd, vout, v2, i2 = (
+        [column[index] for index in keep] for column in (frequency, v1, i1, vgs, vfbd, vout, v2, i2))
     gain = [tian_gain(*point) for point in zip(v1, i1, v2, i2)]
     return frequency, gain, (v1, vgs, vfbd, vout)
 
@@ -132,11 +144,9 @@ def dc_sign(gain):
 
 
 def gain_sign(voltage_path, current_path):
-    """Sign of the loop gain at the lowest frequency of a two-run Tian probe near DC."""
-    frequency, (v1, i1) = read_columns(voltage_path, 2)
-    frequency_2, (v2, i2) = read_columns(current_path, 2)
-    same_points(frequency, frequency_2)
-    return dc_sign(tian_gain(v1[0], i1[0], v2[0], i2[0])), frequency[0]
+    """Sign of the loop gain at the lowest frequency of a two-run Tian probe, with its frequency."""
+    frequency, gain, _ = loop_data(voltage_path, current_path, start=0.0)
+    return dc_sign(gain[0]), frequency[0]
 
 
 def analyse(voltage_path, current_path, low_frequency=10.0):

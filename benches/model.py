@@ -200,7 +200,7 @@ def loop_run(root, header, netlist, folder):
     loop_folder = os.path.join(folder, "loop")
     os.makedirs(loop_folder, exist_ok=True)
     parameters = [f".param iload={trim.TRIM_LOAD:g}", f".param cout={COUT:g}"]
-    acbench.small_signal(os.path.join(root, "benches", "loop.sp"), parameters, header, netlist, loop_folder)
+    acbench.small_signal(os.path.join(root, "benches", "loop.sp"), parameters, header, netlist, loop_folder, from_op=True)
     frequency, gain, _ = loopgain.loop_data(os.path.join(loop_folder, "loop_v.dat"), os.path.join(loop_folder, "loop_i.dat"))
     return fit_loop(frequency, gain)
 

@@ -252,8 +252,12 @@ F-32. Power-ups that stopped with a time step too small made CI take 2,800 s.
    change in the fourth digit. The settled search runs with steps of up to 5 us. The loop and
    supply-rejection benches now take the operating point that ngspice finds when the deck's
    window check passes, which it did in all 24 nominal runs tried, and settle from power-up
-   only otherwise. Start-up from a supply ramped from zero stays proved by the start-up,
-   function, core and gate-drive benches.
+   only otherwise. Every ac analysis solves its own operating point, about 9.5 s on the three
+   leaves against a fraction of a second for the sweep, so the loop bench now takes the sign
+   near DC from the first point of its two sweeps, which start at 1 mHz, instead of two runs of
+   its own; its figures read the sweeps from 1 Hz as before, and all 18 runs at fast_hot read
+   the same margins, gains and signs. Start-up from a supply ramped from zero stays proved by
+   the start-up, function, core and gate-drive benches.
 
 F-33. The tester routine on transistors found no routine in a clone with capitals in its path.
    ngspice lowercases the strings of a .model line, so d_cosim's sim_args named a folder that

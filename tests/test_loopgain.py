@@ -144,9 +144,26 @@ class LoopGainTest(unittest.TestCase):
         rows_v, rows_i = probe_runs(loop, list(frequency))
         voltage = os.path.join(self.folder, f"{name}_v.dat")
         current = os.path.join(self.folder, f"{name}_i.dat")
-        write(voltage, [(f, values[:2]) for f, values in rows_v], ["v1", "i1"])
+        write(voltage, rows_v, ["v1", "i1", "vgs", "vfbd", "vout"])
         write(current, rows_i, ["v2", "i2"])
         return voltage, current
+
+    def test_points_below_one_hertz_serve_only_the_sign(self):
+        print("loopgain: a sweep from 1 mHz gives the figures of one from 1 Hz, and its sign at 1 mHz")
+        low = [1e-3 * 10 ** (k / 10) for k in range(30)] + self.frequency
+        from_hertz = self.run_loop(two_pole)
+        rows_v, rows_i = probe_runs(two_pole, low)
+        voltage = os.path.join(self.folder, "low_v.dat")
+        current = os.path.join(self.folder, "low_i.dat")
+        write(voltage, rows_v, ["v1", "i1", "vgs", "vfbd", "vout"])
+        write(current, rows_i, ["v2", "i2"])
+        from_millihertz = loopgain.analyse(voltage, current)
+        for key in ("pm_deg", "gain_db", "gm_mid_db", "crossover_hz"):
+            self.assertAlmostEqual(from_millihertz[key], from_hertz[key], places=9)
+        self.assertEqual(loopgain.loop_data(voltage, current)[0][0], self.frequency[0])
+        self.assertEqual(loopgain.gain_sign(voltage, current), (1, 1e-3))
+        with self.assertRaises(loopgain.LoopDataError):
+            loopgain.loop_data(voltage, current, start=2e9)
 
     def test_sign_of_both_loops(self):
         print("loopgain: sign near DC of a positive and a negative loop gain")

@@ -62,11 +62,12 @@ feeds a PTAT current limit, and a VGS/R reference with a start-up leg biases eve
 
 ## Results
 
-The core (bias, error amplifier and current-limit sense) is drawn, and every figure below
-simulates its extracted netlist (Magic, capacitance only) with the schematic pass device and
-divider and their estimated wire loads. Each figure is the worst over the runs of its row at that
-corner, from `signoff sim signoff/jerboa.toml BENCH --corner CORNER`, the same benches that
-`make test` runs. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V,
+Every figure below simulates the three extracted leaves (the core, the pass group and the
+divider, each drawn and extracted with capacitance only, in one netlist), except the short on the
+whole macro, which simulates the extracted macro (`signoff/jerboa_ldo.toml`), and the leaves'
+own rows, each on its extracted leaf. Each figure is the worst over the runs of its row at that
+corner, from the CI run of `make test` on a clean clone (`signoff run` of each configuration),
+the same benches that `signoff sim CONFIG BENCH --corner CORNER` runs one at a time. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V,
 -40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Run |
