@@ -43,17 +43,32 @@ op
 let cs_current_ua = -1e6 * i(vreplica_drain)
 echo "cs_current_ua = $&cs_current_ua"
 
-* run again at 105 C
+* again at 105 C, in the operating point at 3.0 V and 20 mA
+* The power-up above is the start in mismatch at the corner's temperature. This point must
+* regulate, or the run fails; the supply and load go back to zero for the replica's point
+* (failure note F-32).
 option temp=105
-tran 1u 450u uic
-meas tran diode_v avg v(xdut.xcore.xea_tdiode) from=400u to=450u
-meas tran gate_v avg v(xdut.gate) from=400u to=450u
-let room_v = v(vin) - v(xdut.gate)
-meas tran room avg room_v from=400u to=450u
-meas tran vout_low_hot avg v(vout) from=400u to=450u
-echo "pullup_room_v = $&room"
-alter vreplica_gate dc = $&diode_v
-alter vreplica_drain dc = $&gate_v
+alter vsupply dc = 3.0
+alter vload dc = 20m
+op
+let vout_low_hot = v(vout)
+echo "vout_low_hot = $&vout_low_hot"
+if vout_low_hot < 1.1
+  echo "headroom: the operating point at 105 C is not regulating"
+  quit 1
+end
+if vout_low_hot > 1.3
+  echo "headroom: the operating point at 105 C is not regulating"
+  quit 1
+end
+let diode_hot = v(xdut.xcore.xea_tdiode)
+let gate_hot = v(xdut.gate)
+let room_hot = v(vin) - v(xdut.gate)
+echo "pullup_room_v = $&room_hot"
+alter vsupply dc = 0
+alter vload dc = 0
+alter vreplica_gate dc = $&diode_hot
+alter vreplica_drain dc = $&gate_hot
 op
 let cs_current_ua = -1e6 * i(vreplica_drain)
 echo "cs_current_ua = $&cs_current_ua"

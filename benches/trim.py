@@ -7,6 +7,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import acbench  # noqa: E402
 import spicerun  # noqa: E402
 
 TARGET = 1.2
@@ -28,6 +29,8 @@ STEP = 1e-6
 # outputs of a verify transient at 105 C alike within 10 uV, and 20 us lost the 30 us windows.
 SETTLED_STEP = 5e-6
 REPRODUCE_V = 20e-6
+# the probe's end state, written for the verify deck's operating points to start from
+PROBE_STATE = "probe_state.ic"
 # The search starts each transient from the operating point with every source at its first
 # window's level, and holds that point to the first window's settled output: a point in the dead
 # or parked state reads far from it (failure note F-32).
@@ -172,14 +175,18 @@ def circuit(root, header, netlist, windows, output="vout", settled=False):
     return lines
 
 
-def deck(root, header, netlist, temps, windows):
+def deck(root, header, netlist, temps, windows, nodeset=(), write_state=None):
     """Deck with one transient from the operating point at each temperature.
 
     The output is printed at the operating point and averaged over the last SETTLE of each
     window. Start-up from a supply ramped from zero is proved by the start-up and function
     benches; here a power-up stopped a third of the runs with a time step too small (F-32).
+    Each (node, volts) of nodeset is a first guess for the operating points; the point each
+    transient starts from is still held to its first window. write_state names a file for the
+    node voltages at the end of the last transient.
     """
     lines = ["* jerboa-rail trim search"] + circuit(root, header, netlist, windows, settled=True)
+    lines += [f".nodeset v({node})={volts}" for node, volts in nodeset]
     lines += [".save v(vout)", ".control", "set num_threads=1"]
     for temp in temps:
         lines += [
@@ -194,6 +201,8 @@ def deck(root, header, netlist, temps, windows):
                 f"meas tran vo avg v(vout) from={finish - SETTLE:.9g} to={finish:.9g}",
                 f"echo \"trim_point {label(temp, number, window)} $&vo\"",
             ]
+        if write_state and temp == temps[-1]:
+            lines.append(f"wrnodev {write_state}")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -212,7 +221,8 @@ def simulate(folder, name, text, temps, windows):
 def probe(root, header, netlist, folder):
     """Outputs at the two probe codes at the tester condition."""
     probes = [(code, TRIM_VIN, TRIM_LOAD) for code in PROBE_CODES]
-    points = dict(simulate(folder, "probe", deck(root, header, netlist, [TRIM_TEMP], probes), [TRIM_TEMP], probes))
+    text = deck(root, header, netlist, [TRIM_TEMP], probes, write_state=PROBE_STATE)
+    points = dict(simulate(folder, "probe", text, [TRIM_TEMP], probes))
     return points[label(TRIM_TEMP, 0, probes[0])], points[label(TRIM_TEMP, 1, probes[1])]
 
 
@@ -234,8 +244,11 @@ def main():
         # repeat a probe, apply the code and read every condition
         windows = [(PROBE_CODES[0], TRIM_VIN, TRIM_LOAD), (code, TRIM_VIN, TRIM_LOAD)]
         windows += [(code, vin, load) for vin in SUPPLIES for load in LOADS]
-        results = dict(simulate(folder, "verify", deck(root, header, netlist, TEMPS, windows), TEMPS, windows))
-    except TrimError as error:
+        # the probe's end state speeds the verify deck's operating points (F-32)
+        nodeset = acbench.read_nodeset(os.path.join(folder, PROBE_STATE))
+        text = deck(root, header, netlist, TEMPS, windows, nodeset)
+        results = dict(simulate(folder, "verify", text, TEMPS, windows))
+    except (TrimError, acbench.BenchError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

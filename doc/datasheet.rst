@@ -93,68 +93,74 @@ leaves.
      - Run
    * - Output error, code 16
      - 0, 10 and 20 mA
-     - 0.28%
-     - 0.24%
-     - 0.38%
+     - 0.29%
+     - 0.25%
+     - 0.39%
      - bench function
    * - Error after trim
      - trimmed at 27 C, 3.3 V, 4.5 mA; read over 0 to 20 mA, 3.0 to 3.6 V, -40 to 105 C;
        worst of 10 mismatch samples
-     - 0.53%
+     - 0.57%
+     - 0.60%
      - 0.56%
-     - 0.51%
      - command bench trim
    * - Untrimmed error, mean and 3 sigma
      - code 16, 4.5 mA, 30 mismatch samples
-     - -0.50% to 0.32%
+     - -0.54% to 0.33%
      -
      -
      - bench untrimmed
    * - Load regulation
      - 0 to 20 mA
-     - 5.1 mV
-     - 3.8 mV
-     - 7.7 mV
+     - 5.2 mV
+     - 3.9 mV
+     - 7.8 mV
      - bench load_reg
    * - Line regulation
      - 3.0 to 3.6 V, worst of 0 and 20 mA
-     - 0.503 mV/V
-     - 0.372 mV/V
-     - 0.757 mV/V
+     - 0.507 mV/V
+     - 0.377 mV/V
+     - 0.760 mV/V
      - bench line_reg
    * - Undershoot
      - 0.2 to 20 mA in 1 us, 0.47 uF
-     - 4.5 mV
-     - 3.2 mV
-     - 6.8 mV
+     - 4.6 mV
+     - 3.3 mV
+     - 6.9 mV
      - bench load_step
    * - Phase margin, least
      - 0, 0.2, 2 and 20 mA with 0.47 and 1 uF
-     - 60.6 deg
-     - 52.2 deg
-     - 70.1 deg
+     - 61.1 deg
+     - 53.0 deg
+     - 70.4 deg
      - command bench loop
    * - DC loop gain, least
      - same cases
      - 43.3 dB
      - 46.7 dB
-     - 35.8 dB
+     - 35.9 dB
      - command bench loop
    * - Supply rejection
      - 100 kHz, 10 mA, 0.47 uF
-     - 60.2 dB
-     - 60.0 dB
-     - 60.2 dB
+     - 59.9 dB
+     - 59.6 dB
+     - 59.9 dB
      - command bench psrr
    * - Short-circuit current
      - output shorted through 0.1 Ohm
      - 43.6 mA
      - 37.7 mA
-     - 51.4 mA
+     - 51.6 mA
      - bench short
+   * - Short-circuit current, whole macro
+     - the same short through the macro's own straps and pins (whole extracted macro)
+     - 43.6 mA
+     - 37.7 mA
+     - 51.6 mA
+     - bench short, ``signoff/jerboa_ldo.toml``
    * - Quiescent current
      - no load, enabled
-     - 268 uA
+     - 267 uA
      -
      -
      - bench iq
@@ -166,22 +172,23 @@ leaves.
      - bench startup
    * - Error after the tester routine, one part
      - trimmed by the routine through d_cosim; read over 0 to 20 mA and 3.0 to 3.6 V at 27 C
-     - 0.295%
+     - 0.305%
      -
      -
      - command bench trim_tx
    * - Model against transistors, largest difference
      - all 32 codes at the trim load and the corner's supply
-     - 0.119 mV
-     - 0.029 mV
-     - 0.052 mV
+     - 0.132 mV
+     - 0.031 mV
+     - 0.073 mV
      - command bench model
 
 With the reference absent the output parks at about 0.80 V (typical, bench startup, printed as
 ``vref_late_park_v``) and rises to 1.200 V when the reference arrives. The en-low supply current
 is printed at each corner by bench iq as ``iq_off_ua``.
 
-The line regulation misses the stretch goal of 0.5 mV/V at typical and fast_hot.
+The line regulation misses the stretch goal of 0.5 mV/V at typical (0.507 mV/V) and fast_hot
+(0.760 mV/V).
 
 Stability
 ~~~~~~~~~
@@ -285,16 +292,17 @@ and a comparator, whose code the routine steps from the MSB down, 1 us a step (3
      - Source
      - Result
    * - ``trim_tx``, once at typical
-     - extracted core, routine in Icarus through d_cosim, trim pins driven through XSPICE
+     - extracted leaves, routine in Icarus through d_cosim, trim pins driven through XSPICE
        bridges and 1 kOhm, voltmeter of bridges
-     - code 16 chosen (exact 16.16); the routine's verify error -0.065%; over 0 to 20 mA and 3.0
-       to 3.6 V the output lies within 0.295% (worst at 3.0 V and 20 mA)
+     - code 16 chosen; the routine's verify error -0.070%; over 0 to 20 mA and 3.0 to 3.6 V
+       the output lies within 0.305% (worst at 3.0 V and 20 mA)
    * - ``trim_model``, 1,000 parts
      - real-number model, typical parameter set, parts drawn with seed 1 from the spreads table
      - no miss; codes 15 to 17 used; verify error mean -0.013%, sigma 0.113%, worst -0.202%
    * - ``trim``, 10 mismatch samples a corner
-     - extracted core; the same procedure as a Python search
-     - worst 0.53%, 0.56% and 0.51% over 0 to 20 mA, 3.0 to 3.6 V and -40 to 105 C
+     - extracted leaves; the same procedure as a Python search, each transient started from
+       the regulating operating point
+     - worst 0.57%, 0.60% and 0.56% over 0 to 20 mA, 3.0 to 3.6 V and -40 to 105 C
 
 .. image:: trim_histogram.png
 
@@ -337,7 +345,7 @@ model's own self-checking bench, which starts from reset with every input driven
 unknown output, and checks a code step, a load step, the limit and en low against the model's
 equations.
 
-The command bench model characterises the parameters on the extracted core at the corner being
+The command bench model characterises the parameters on the extracted leaves at the corner being
 judged and compares the model with the transistors at all 32 codes in one transient at the trim
 load (model_match row, at most 2 mV). The same transient then holds code 16 at 20 and 0 mA and
 at 3.0 and 3.6 V, and the bench prints the largest difference there as well:
@@ -351,14 +359,14 @@ at 3.0 and 3.6 V, and the bench prints the largest difference there as well:
      - fast_hot
      - Run of bench model
    * - OFFSET
-     - -0.066%
-     - -0.086%
-     - -0.043%
+     - -0.071%
+     - -0.091%
+     - -0.048%
      - char: codes 8 and 24 at 4.5 mA
    * - STEP (a code)
-     - 3.0056e-3
-     - 3.0065e-3
-     - 3.0035e-3
+     - 3.0058e-3
+     - 3.0067e-3
+     - 3.0039e-3
      - char: codes 8 and 24 at 4.5 mA
    * - LINE
      - 0.337 mV/V
@@ -366,55 +374,55 @@ at 3.0 and 3.6 V, and the bench prints the largest difference there as well:
      - 0.443 mV/V
      - char: code 16 at 3.0 and 3.6 V
    * - T0
-     - 52.7 dB
-     - 54.4 dB
-     - 50.5 dB
+     - 52.9 dB
+     - 54.7 dB
+     - 50.8 dB
      - loop/small_signal: 4.5 mA, 0.47 uF
    * - G_OUT (output pole)
-     - 9.62 mS (3.26 kHz)
-     - 11.0 mS (3.73 kHz)
-     - 8.23 mS (2.79 kHz)
+     - 9.17 mS (3.11 kHz)
+     - 10.4 mS (3.52 kHz)
+     - 7.86 mS (2.67 kHz)
      - loop/small_signal
    * - F_FIRST
      - 3.75 MHz
-     - 3.74 MHz
+     - 3.75 MHz
      - 3.76 MHz
      - loop/small_signal, excess phase
    * - F_GATE
-     - 99 MHz
-     - 47 MHz
-     - 560 MHz
+     - 118 MHz
+     - 50 MHz
+     - 10.6 GHz
      - loop/small_signal, excess phase
    * - VGS_PASS
-     - 1.006 V
-     - 1.099 V
-     - 0.910 V
+     - 1.012 V
+     - 1.108 V
+     - 0.915 V
      - char: code 16 at 4.5 mA
    * - G_PASS
-     - 65.0 mS
-     - 69.9 mS
-     - 58.2 mS
+     - 64.4 mS
+     - 68.7 mS
+     - 58.1 mS
      - char: pass VGS at 4.5 and 20 mA
    * - ILIM
      - 43.6 mA
      - 37.7 mA
-     - 51.4 mA
+     - 51.6 mA
      - char: short of 0.1 Ohm
    * - model.max_error_mv
-     - 0.119 mV (code 0)
-     - 0.029 mV (code 0)
-     - 0.052 mV (code 0)
+     - 0.132 mV (code 0)
+     - 0.031 mV (code 0)
+     - 0.073 mV (code 0)
      - codes: all 32 codes, against the model in Icarus
    * - load_line_error_mv
-     - 1.47 mV
-     - 1.17 mV
-     - 2.07 mV
+     - 1.50 mV
+     - 1.20 mV
+     - 2.10 mV
      - codes: code 16 at 0 and 20 mA and at 3.0 and 3.6 V, printed only
 
 The two higher poles fit the loop's phase between a tenth of the unity crossing and twice it to
-within 0.07 degrees rms. F_GATE lies far above that band, so it is loosely set and has no effect
+within 0.072 degrees rms. F_GATE lies far above that band, so it is loosely set and has no effect
 on the model's DC figures. The model is linear around the trim point: its load regulation gives 4.8 mV over 0 to 20 mA at
-typical, against 5.1 mV on the extracted core (bench load_reg), most of whose change lies between
+typical, against 5.2 mV on the extracted leaves (bench load_reg), most of whose change lies between
 no load and a few milliamperes; so away from the trim load the model sits up to 2.1 mV from the
 transistors (``load_line_error_mv``, fast_hot), which the model_match row does not judge. The
 model draws only the divider's current from vout, not the current of the first stage, which the

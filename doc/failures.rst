@@ -256,7 +256,13 @@ F-32. Power-ups that stopped with a time step too small made CI take 2,800 s.
    leaves against a fraction of a second for the sweep, so the loop bench now takes the sign
    near DC from the first point of its two sweeps, which start at 1 mHz, instead of two runs of
    its own; its figures read the sweeps from 1 Hz as before, and all 18 runs at fast_hot read
-   the same margins, gains and signs. Start-up from a supply ramped from zero stays proved by
+   the same margins, gains and signs. The gate-drive bench keeps its power-up at the corner's
+   temperature, the start in mismatch, and reads 105 C in the operating point at 3.0 V and
+   20 mA, which must regulate; its 10 samples at slow_cold read the same currents. The trim
+   search's verify deck takes the probe's end state as a nodeset, which cut an operating point
+   from 39 to 32 s in a run tried, and its 10 samples at slow_cold read the same errors. With
+   all this the second CI run took 1,582 s, still above the 25-minute aim, with 11,400 s of CPU
+   in the main configuration's benches. Start-up from a supply ramped from zero stays proved by
    the start-up, function, core and gate-drive benches.
 
 F-33. The tester routine on transistors found no routine in a clone with capitals in its path.

@@ -133,6 +133,14 @@ class StartTest(unittest.TestCase):
         self.assertIn("Vsupply source 0 pwl(0 3.3 ", text)
         self.assertIn("Vload load_set 0 pwl(0 0.0045 ", text)
         self.assertIn('echo "trim_point t27_op $&vo"', text)
+        self.assertNotIn(".nodeset", text)
+        self.assertNotIn("wrnodev", text)
+        guessed = trim.deck("/root", "header.spice", "cells.spice", [27.0, 105.0], self.windows,
+                            [("vout", "1.2"), ("xdut.gate", "2.4")], "state.ic")
+        self.assertIn(".nodeset v(vout)=1.2\n.nodeset v(xdut.gate)=2.4\n", guessed)
+        self.assertEqual(guessed.count("wrnodev state.ic"), 1)
+        self.assertLess(guessed.index("option temp=105"), guessed.index("wrnodev state.ic"))
+        self.assertLess(guessed.index("wrnodev state.ic"), guessed.rindex("destroy all"))
         self.assertEqual(trim.pwl([3.3, 3.0], settled=True), "pwl(0 3.3 0.0002 3.3 0.000201 3)")
         self.assertEqual(trim.pwl([3.3, 3.0]), "pwl(0 0 0.0001 3.3 0.0002 3.3 0.000201 3)")
 

@@ -72,38 +72,43 @@ the same benches that `signoff sim CONFIG BENCH --corner CORNER` runs one at a t
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| Output error, code 16, 0/10/20 mA (function) | at most 3% | 0.28% | 0.24% | 0.38% | extracted core | bench function |
-| Start-up error, 10 us and 1 ms ramps, en raised (startup) | at most 3% | 0.15% | 0.08% | 0.26% | extracted core | bench startup |
-| Error after trim, worst of 10 mismatch samples (accuracy) | at most 1.0% | 0.53% | 0.56% | 0.51% | extracted core | command bench trim |
-| Untrimmed error, 3 sigma of 30 samples (stretch) | within 3% | -0.50% to 0.32% | | | extracted core | bench untrimmed |
-| Undershoot, 0.2 to 20 mA in 1 us, 0.47 uF | at most 50 mV | 4.5 mV | 3.2 mV | 6.8 mV | extracted core | bench load_step |
-| Load regulation, 0 to 20 mA | at most 10 mV | 5.1 mV | 3.8 mV | 7.7 mV | extracted core | bench load_reg |
-| Line regulation, 3.0 to 3.6 V, 0 and 20 mA (stretch) | at most 0.5 mV/V | 0.503 mV/V (missed) | 0.372 mV/V | 0.757 mV/V (missed) | extracted core | bench line_reg |
-| Phase margin, 0 to 20 mA, 0.47 and 1 uF | at least 45 deg | 60.6 deg | 52.2 deg | 70.1 deg | extracted core | command bench loop |
-| DC loop gain, same cases | at least 30 dB | 43.3 dB | 46.7 dB | 35.8 dB | extracted core | command bench loop |
-| PSRR at 100 kHz, 10 mA, 0.47 uF | at least 40 dB | 60.2 dB | 60.0 dB | 60.2 dB | extracted core | command bench psrr |
-| Short-circuit current | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.4 mA | extracted core | bench short |
-| Recovery 200 us after the short | at most 1% | 0.00% | 0.00% | 0.00% | extracted core | bench short |
-| Quiescent current, no load | at most 300 uA | 268 uA | | | extracted core | bench iq |
-| Second-stage current at 20 mA, 3.0 V, own temperature and 105 C, 10 samples (own row) | at least 20 uA | 31.1 uA | 26.6 uA | 36.0 uA | extracted core | bench headroom |
-| Core driving its next stage, 0 and 20 mA (core configuration) | at most 3% | 0.28% | 0.24% | 0.38% | extracted core | bench core |
-| Model against transistors, all 32 codes at 4.5 mA | at most 2 mV | 0.119 mV | 0.029 mV | 0.052 mV | model against extracted core | command bench model |
-| Tester routine on transistors, read over 0 to 20 mA and 3.0 to 3.6 V | at most 1% | 0.295% | | | extracted core, routine through d_cosim | command bench trim_tx |
+| Output error, code 16, 0/10/20 mA (function) | at most 3% | 0.29% | 0.25% | 0.39% | extracted leaves | bench function |
+| Start-up error, 10 us and 1 ms ramps, en raised (startup) | at most 3% | 0.15% | 0.08% | 0.26% | extracted leaves | bench startup |
+| Error after trim, worst of 10 mismatch samples (accuracy) | at most 1.0% | 0.57% | 0.60% | 0.56% | extracted leaves | command bench trim |
+| Untrimmed error, 3 sigma of 30 samples (stretch) | within 3% | -0.54% to 0.33% | | | extracted leaves | bench untrimmed |
+| Undershoot, 0.2 to 20 mA in 1 us, 0.47 uF | at most 50 mV | 4.6 mV | 3.3 mV | 6.9 mV | extracted leaves | bench load_step |
+| Load regulation, 0 to 20 mA | at most 10 mV | 5.2 mV | 3.9 mV | 7.8 mV | extracted leaves | bench load_reg |
+| Line regulation, 3.0 to 3.6 V, 0 and 20 mA (stretch) | at most 0.5 mV/V | 0.507 mV/V (missed) | 0.377 mV/V | 0.760 mV/V (missed) | extracted leaves | bench line_reg |
+| Phase margin, 0 to 20 mA, 0.47 and 1 uF | at least 45 deg | 61.1 deg | 53.0 deg | 70.4 deg | extracted leaves | command bench loop |
+| DC loop gain, same cases | at least 30 dB | 43.3 dB | 46.7 dB | 35.9 dB | extracted leaves | command bench loop |
+| Phase margin at 20 mA and 0.47 uF, 10 mismatch samples (own row) | at least 45 deg | 59.7 deg | 50.6 deg | 69.6 deg | extracted leaves | command bench loop |
+| PSRR at 100 kHz, 10 mA, 0.47 uF | at least 40 dB | 59.9 dB | 59.6 dB | 59.9 dB | extracted leaves | command bench psrr |
+| Short-circuit current | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.6 mA | extracted leaves | bench short |
+| Recovery 200 us after the short | at most 1% | 0.00% | 0.00% | 0.00% | extracted leaves | bench short |
+| Short-circuit current through the macro's own wiring (jerboa_ldo configuration) | 30 to 60 mA | 43.6 mA | 37.7 mA | 51.6 mA | whole extracted macro | bench short of `signoff/jerboa_ldo.toml` |
+| Recovery after that short (jerboa_ldo configuration) | at most 1% | 0.00% | 0.00% | 0.00% | whole extracted macro | same |
+| Quiescent current, no load | at most 300 uA | 267 uA | | | extracted leaves | bench iq |
+| Second-stage current at 20 mA, 3.0 V, own temperature and 105 C, 10 samples (own row) | at least 20 uA | 29.0 uA | 24.9 uA | 33.6 uA | extracted leaves | bench headroom |
+| Core driving its next stage, 0 and 20 mA (core configuration) | at most 3% | 0.29% | 0.25% | 0.39% | extracted core | bench core |
+| Gate-drive room of the pass group at 20 mA and 3.0 V (pass configuration) | at least 0.15 V | 0.534 V | 0.463 V | 0.596 V | extracted pass group | bench pass |
+| Tap ratio against design at codes 0, 16 and 31 (divider configuration) | at most 0.1% | 0.0008% | 0.0008% | 0.0007% | extracted divider | bench ratio |
+| Model against transistors, all 32 codes at 4.5 mA | at most 2 mV | 0.132 mV | 0.031 mV | 0.073 mV | model against extracted leaves | command bench model |
+| Tester routine on transistors, read over 0 to 20 mA and 3.0 to 3.6 V | at most 1% | 0.305% | | | extracted leaves, routine through d_cosim | command bench trim_tx |
 | Tester routine over 1,000 model parts (stretch) | 0 misses | 0 misses | | | real-number model, typical set | command bench trim_model |
 
-On transistors the routine chose code 16 and read its own verify error as -0.065% (trim_tx). Over
+On transistors the routine chose code 16 and read its own verify error as -0.070% (trim_tx). Over
 the 1,000 model parts it used codes 15 to 17, with a verify error of mean -0.013%, sigma 0.113%
 and worst -0.202% (trim_model, histogram in the datasheet). The model's parameters at each corner,
 and the runs they come from, are listed in the datasheet.
 
 The tester condition is 27 C, 3.3 V and 4.5 mA. Bench load_reg prints the load whose output is the
-middle of the 0 and 20 mA outputs as `midpoint_load_ma`: 4.60 mA at typical, 4.17 mA at
-slow_cold and 4.99 mA at fast_hot (extracted core). The 4.5 mA load sits 0.02, -0.06 and 0.17 mV
+middle of the 0 and 20 mA outputs as `midpoint_load_ma`: 4.61 mA at typical, 4.19 mA at
+slow_cold and 5.00 mA at fast_hot (extracted leaves). The 4.5 mA load sits 0.03, -0.06 and 0.18 mV
 from that middle (`trim_load_offset_mv`), and the trim search and the untrimmed bench use it.
 
 The gate-drive row reads the second-stage current from a mismatch-free replica of the 16
 second-stage units, biased at the settled voltages of the nets `xea_tdiode` and `gate`, because
-the extracted core renumbers its devices. A copy of the bench that also summed the 16 device
+extraction renumbers the core's devices. A copy of the bench that also summed the 16 device
 currents, run once on the schematic at slow_cold with 10 samples, read -4.3% to +3.4% from the
 replica.
 
@@ -218,7 +223,7 @@ en and trim4..trim0 as logic, and the load current `iout` as a real input. Its b
 equations (the divider law linear in 1/VOUT, the loop gain with the first-stage and gate poles,
 the pass device linearised at the trim point, the output node with its capacitor, the current
 limit as a clamp). Compile it with `iverilog -g2012 -I model/typical ...`; the include path picks
-the parameter set. The command bench model characterises it on the extracted core at each corner
+the parameter set. The command bench model characterises it on the extracted leaves at each corner
 and holds it to the transistors at all 32 codes.
 
 `tester/trim_routine.sv` is the production routine, a tester program written as a SystemVerilog
