@@ -212,8 +212,13 @@ belong to later work and are not built; both stand in ``signoff/pending``.
      - breaks the CI budget
      - Each addition has its CPU line in the README. The start-up fault is caught by the core
        bench, which raises en with the supply present (about 14 s a corner), instead of the
-       start-up bench (161 s a corner).
-     - The CI time on a clean clone, recorded in the README.
+       start-up bench (161 s a corner). With all three leaves extracted the first CI run took
+       2,800 s, most of it in power-ups repeated after a time step too small; the benches that
+       judge settled outputs now start from a checked operating point, the loop bench takes
+       its sign near DC from its own sweeps, and the configurations run side by side (failure
+       note F-32).
+     - The CI time on a clean clone, recorded in the README: 1,323 s with the whole macro
+       extracted, against the aim of 25 minutes.
    * - R3-5
      - The loop opened at fb reads a DC gain of 57.8 dB at -180 degrees at fast_hot and 20 mA
        (a right-half-plane pole near 2 kHz), and 94 dB against 38 dB mid-band at typical, so a

@@ -260,9 +260,10 @@ F-32. Power-ups that stopped with a time step too small made CI take 2,800 s.
    temperature, the start in mismatch, and reads 105 C in the operating point at 3.0 V and
    20 mA, which must regulate; its 10 samples at slow_cold read the same currents. The trim
    search's verify deck takes the probe's end state as a nodeset, which cut an operating point
-   from 39 to 32 s in a run tried, and its 10 samples at slow_cold read the same errors. With
-   all this the second CI run took 1,582 s, still above the 25-minute aim, with 11,400 s of CPU
-   in the main configuration's benches. Start-up from a supply ramped from zero stays proved by
+   from 39 to 32 s in a run tried, and its 10 samples at slow_cold read the same errors. The
+   second CI run, before these two changes, took 1,582 s with 11,400 s of CPU in the main
+   configuration's benches; the third took 1,323 s with 9,300 s, every figure within 0.5 nA or
+   10 uV of the second. Start-up from a supply ramped from zero stays proved by
    the start-up, function, core and gate-drive benches.
 
 F-33. The tester routine on transistors found no routine in a clone with capitals in its path.

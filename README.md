@@ -67,8 +67,9 @@ divider, each drawn and extracted with capacitance only, in one netlist), except
 whole macro, which simulates the extracted macro (`signoff/jerboa_ldo.toml`), and the leaves'
 own rows, each on its extracted leaf. Each figure is the worst over the runs of its row at that
 corner, from the CI run of `make test` on a clean clone (`signoff run` of each configuration),
-the same benches that `signoff sim CONFIG BENCH --corner CORNER` runs one at a time. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V,
--40 C) and fast_hot (ff, bcs passives, 3.6 V, 105 C).
+the same benches that `signoff sim CONFIG BENCH --corner CORNER` runs one at a time. Corners
+are typical (tt, 3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, -40 C) and fast_hot (ff, bcs
+passives, 3.6 V, 105 C).
 
 | Row | Limit | typical | slow_cold | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
@@ -112,43 +113,48 @@ extraction renumbers the core's devices. A copy of the bench that also summed th
 currents, run once on the schematic at slow_cold with 10 samples, read -4.3% to +3.4% from the
 replica.
 
-Time of one `signoff sim` of each bench at the typical corner on this machine. The first block
-was taken on 8 cores, where the runs of a bench go in parallel, with the extracted core and the
-schematic pass device and divider. The second block lists what this macro added, each taken with
-`-j 1` and all three leaves extracted, so its wall time is its CPU time; the loop bench's
-mismatch row and the start-up fault's new bench are among them.
+CPU time of each bench in the CI run of `make test` on a clean clone, with all three leaves
+extracted: the time of each run folder (first to last file written), summed over the bench's
+runs at the three corners, read once from the clone's `build/signoff/`. The five configurations
+run side by side and signoff runs eight ngspice processes at a time on the eight cores, so each
+figure includes the sharing of the machine; a run alone takes about half.
 
-| Bench | Configuration | Runs at a corner | Time |
-|---|---|---|---|
-| function | jerboa | 1 | 22 s |
-| startup | jerboa | 1 (four parts) | 161 s |
-| loop, rows phase_margin and loop_gain | jerboa | 8 | 19 s |
-| psrr | jerboa | 1 | 16 s |
-| load_step | jerboa | 1 | 20 s |
-| load_reg | jerboa | 1 | 25 s |
-| line_reg | jerboa | 1 | 22 s |
-| short | jerboa | 1 | 24 s |
-| iq | jerboa | 1 | 24 s |
-| headroom | jerboa | 10 samples | 43 s |
-| trim | jerboa | 10 samples | 261 s |
-| model | jerboa | 1 (four ngspice runs, two at a time, and Icarus) | 143 s |
-| trim_tx | jerboa | 1 | 64 to 79 s |
-| trim_model | jerboa | 1,000 parts in 4 Icarus runs | 79 s |
-| loop, row phase_margin_mismatch | jerboa | 10 samples | 441 s CPU (458 s at fast_hot, 515 s at slow_cold) |
-| core (now raising en with the supply present) | jerboa_core | 1 | 14 s (slow_cold) |
-| pass | jerboa_pass | 1 | 3 s |
-| ratio | jerboa_divider | 1 | 7 s |
-| short on the whole macro | jerboa_ldo | 1 | 47 s |
-| `make kelvin` | | 2 extractions and solves | 55 s |
-| `make lef` | | 1 | 1 s |
-| `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s |
+| Bench | Configuration | Runs in CI | CPU in CI | Longest run |
+|---|---|---|---|---|
+| trim (probe, then verify at -40, 27 and 105 C) | jerboa | 30 | 3,430 s | 176 s |
+| loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,525 s | 69 s |
+| startup (four parts in one deck) | jerboa | 3 | 1,085 s | 405 s |
+| headroom | jerboa | 30 | 1,041 s | 89 s |
+| model (four ngspice runs, two at a time, and Icarus) | jerboa | 3 | 846 s | 311 s |
+| untrimmed | jerboa | 30 | 276 s | 13 s |
+| function | jerboa | 3 | 246 s | 119 s |
+| trim_tx | jerboa | 1 | 163 s | 163 s |
+| short | jerboa | 3 | 146 s | 53 s |
+| load_reg | jerboa | 3 | 126 s | 62 s |
+| iq | jerboa | 1 | 119 s | 119 s |
+| line_reg | jerboa | 3 | 96 s | 45 s |
+| trim_model (1,000 parts in 4 Icarus runs) | jerboa | 1 | 90 s | 90 s |
+| load_step | jerboa | 3 | 72 s | 24 s |
+| psrr | jerboa | 3 | 44 s | 19 s |
+| core (en raised with the supply present) | jerboa_core | 3 | 160 s | 88 s |
+| pass | jerboa_pass | 3 | 12 s | 5 s |
+| ratio | jerboa_divider | 3 | 27 s | 14 s |
+| short on the whole macro | jerboa_ldo | 3 | 240 s | 86 s |
+| `make kelvin` | | 2 extractions and solves | 55 s | |
+| `make lef` | | 1 | 1 s | |
+| `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s | |
 
-The start-up fault is now caught by the core bench (`signoff/jerboa_core.toml`) instead of the
-start-up bench, which saves about 430 s of CI by the times above.
+The start-up fault is caught by the core bench (`signoff/jerboa_core.toml`) instead of the
+start-up bench, which saves about 430 s of CPU a CI run.
 
-A transient that ngspice stops with a time step too small during power-up is run again with
-shorter steps by the bench's command, which says so in its log (failure note F-19). In the runs
-above this happened in a few runs of each corner.
+The trim search, the untrimmed bench, the small-signal benches and the gate-drive bench's 105 C
+point start from an operating point that each deck prints and holds to its settled output or to
+the regulating window, because a third of their power-ups stopped with a time step too small
+(failure note F-32). Start-up from a supply ramped from zero is proved by the start-up,
+function, core and gate-drive benches. A transient that ngspice stops with a time step too small
+during power-up is run again with shorter steps by the bench's command, which says so in its log
+(failure note F-19); in the CI run above 19 runs were repeated so, 12 of them in the gate-drive
+bench.
 
 ## Layout
 
@@ -255,9 +261,10 @@ and the dynamic-load transient enhancer.
 | `tests/faults/divider_tap_off_by_one.patch` | code 16's first-level switch of the drawn divider is wired to the next tap down | tap_ratio row of the divider (0.40% against 0.1%) |
 | `tests/faults/vin_tap_on_feed.patch` | the current limit's vin side is taken off the vin pin stub, through the feed | `make kelvin` (130 mOhm against 5 mOhm) |
 
-Two runs of `.ci/run` on a clean clone, with an empty HOME, took 1,254 s and 1,371 s on this
-machine's 8 cores, the planted faults included; the second had the locked limits beside the clone,
-and its lock check passed.
+The last run of `.ci/run` on a clean clone, with an empty HOME and a path with capitals, took
+1,323 s (22 minutes) on this machine's 8 cores, the planted faults included, against the aim of
+25 minutes; the main configuration's benches took 9,300 s of CPU. The first run with all three
+leaves extracted took 2,800 s and failed (failure notes F-32 to F-34).
 
 ## Repository
 
