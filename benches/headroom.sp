@@ -12,7 +12,8 @@ Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
 Vload load_set 0 pwl(0 0 250u 0 260u 20m)
 Xload vout 0 load_set electronic_load
-Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
+Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
+Xready ready 0 ready_load
 
 * replica of the 16 second-stage units
 * Extraction renumbers the core's devices, so the stage current is read from the nets

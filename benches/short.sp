@@ -10,7 +10,8 @@ Xcap vout 0 output_cap cout=0.47u
 Vload load_set 0 0.5m
 Xload vout 0 load_set electronic_load
 Vmeter vout_pin vout dc 0
-Xdut vin vout_pin 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
+Xdut vin vout_pin 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
+Xready ready 0 ready_load
 
 * short of 0.1 Ohm with 1 us edges
 * The conductance ramps between 1 nS and 10 S, so the switch has real edges.
