@@ -12,7 +12,7 @@ Xload vout 0 load_set electronic_load
 Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
 Xready ready 0 ready_load
 
-.save v(vout)
+.save v(vout) v(ready) v(vin)
 
 .control
 set num_threads=1
@@ -27,5 +27,11 @@ let undershoot_mv = 1000 * (before - lowest)
 let overshoot_mv = 1000 * (highest - settled)
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
+
+* ready stays high through both steps
+meas tran ready_least min v(ready) from=380u to=600u
+meas tran supply avg v(vin) from=380u to=600u
+let ready_step_pct = 100 * ready_least / supply
+echo "ready_step_pct = $&ready_step_pct"
 .endc
 .end

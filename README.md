@@ -144,6 +144,16 @@ figure includes the sharing of the machine; a run alone takes about half.
 | `make lef` | | 1 | 1 s | |
 | `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s | |
 
+The power modes add two benches and lengthen three, priced from single runs on the schematic
+at each corner, one run alone on the machine (extracted leaves and a shared machine cost more):
+
+| Bench | Configuration | Runs in CI | CPU, schematic, one run alone |
+|---|---|---|---|
+| power (wake, late vref, slow vref and off, one deck a corner) | jerboa | 3 | 93 s at typical |
+| headroom with the ready thresholds (codes 0, 16 and 31, up and down) | jerboa | 30 | 30 s a run, about 8 s of it the sweeps |
+| startup without the late-vref part, with the ready figures | jerboa | 3 | 96 s at typical |
+| short and load_step with the ready figures | jerboa | 6 | as before |
+
 The start-up fault is caught by the core bench (`signoff/jerboa_core.toml`) instead of the
 start-up bench, which saves about 430 s of CPU a CI run.
 
