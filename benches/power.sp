@@ -65,6 +65,10 @@ Xready_off ready_off 0 ready_load
 set num_threads=1
 tran 2u 1200u
 
+* keep the en wake for the datasheet's plot
+set wr_singlescale
+wrdata wake.dat v(vout_wake) v(ready_wake) i(vin_wake) i(vload_wake)
+
 * current drawn above the load, the quiescent current included
 let above_wake = i(vin_wake) - i(vload_wake)
 let above_late = i(vin_late) - i(vload_late)

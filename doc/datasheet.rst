@@ -31,9 +31,8 @@ The feedback divider is a string of 332 equal rppd units with a 32-tap switch tr
 in a part without mismatch, so one step is 4.24 mV at code 0 and 5.43 mV at code 31, and the
 reach is -6.0% to +6.4%.
 
-Power-up needs no sequencing: raise vin with en tied to it, or raise en later. With en low the
-reference is off, the pass gate is held at vss and the output discharges through its load and
-the divider's 83 kOhm.
+Power-up needs no sequencing: raise vin with en tied to it, or raise en later, and wait for
+ready. Power modes below describes the off state, the soft-start wake and the ready output.
 
 Pins
 ----
@@ -69,6 +68,10 @@ Pins
      - input
      - vin-level CMOS
      - binary code, trim4 is the MSB, a higher code gives a higher output
+   * - ready
+     - output
+     - vin-level CMOS
+     - high when the output is in its window, vref is present and the soft start has ended
 
 The trim pins are driven from outside the macro, from fuses or a register of the chip, and the
 macro holds no logic of its own.
