@@ -14,9 +14,11 @@ TRANSIENT = re.compile(r"tran\s+(\S+)\s+(\S+)(\s+uic)?", re.I)
 # with 0.5 and 0.2 us alike and finished with 0.3 us.
 RETRY_STEPS = ("0.5u", "0.3u", "0.2u", "0.1u")
 
-# Each repeat also holds the steps to 20 ns within 4 us of every time where a try stopped, and
-# halves them where a try stops again. With the power-mode leaf, shorter steps everywhere no
-# longer carried every sample through, and a stop moves when the steps change elsewhere.
+# A repeat of a run whose log gives the time where it stopped keeps the deck's own steps and
+# holds them to 20 ns within 4 us of every time where a try stopped, halving them where a try
+# stops again; only a stop without a time is repeated with the shorter steps above. With the
+# power-mode leaf, shorter steps everywhere no longer carried every sample through, cost up to
+# five times the run, and a stop moves when the steps change elsewhere.
 WINDOW = 4e-6
 WINDOW_STEP = 20e-9
 WINDOW_LEAST_STEP = 2.5e-9
@@ -104,9 +106,10 @@ def with_windows(lines, windows):
 def run(folder, name, lines, tool, retry_steps=()):
     """Write NAME.sp in folder, run it and return its log, failing on any abort.
 
-    A transient that stops with a time step too small is run again with its steps held to
-    each of retry_steps in turn, and with short steps around every time where a try stopped,
-    and the log of the first run that finishes is returned.
+    A transient that stops with a time step too small is run again, once for each entry of
+    retry_steps: with short steps around every time where a try stopped, or, where the log
+    gives no time, with its steps held to that entry. The log of the first run that finishes
+    is returned.
     """
     log = _run_once(folder, name, lines, tool)
     attempt = name
@@ -115,12 +118,16 @@ def run(folder, name, lines, tool, retry_steps=()):
         if not ABORTED.search(log):
             break
         stopped = stop_time(log)
-        if stopped is not None:
+        if stopped is None:
+            print(f"{tool}: {attempt} stopped with no time given; running it again with steps of at most {step}")
+            retry = limit_step(lines, step)
+        else:
             windows = add_stop(windows, stopped)
-        where = f" and short steps near {stopped:.4g} s" if stopped is not None else ""
-        print(f"{tool}: {attempt} stopped with a time step too small; running it again with steps of at most {step}{where}")
+            print(f"{tool}: {attempt} stopped with a time step too small at {stopped:.4g} s; "
+                  f"running it again with short steps there")
+            retry = with_windows(lines, windows)
         attempt = f"{name}_retry{number}"
-        log = _run_once(folder, attempt, with_windows(limit_step(lines, step), windows), tool)
+        log = _run_once(folder, attempt, retry, tool)
     if ABORTED.search(log):
         raise RunError(f"ngspice aborted the simulation, see {attempt}.log")
     return log

@@ -299,9 +299,11 @@ F-37. The start-up bench stopped at 1.7 us on every retry once the power leaf wa
    change of the circuit or the steps, so it follows the step sequence more than a net (as in
    F-32). The start-up deck now holds its steps to 20 ns over the first 6 us with a source whose
    corners are breakpoints, and a stopped transient in any command bench is repeated with steps
-   of 20 ns within 4 us of each time where an earlier try stopped, on top of the shorter steps of
-   F-30. A gate-drive sample at slow_cold that stopped at 21 us and then at 211 us finished on its
-   second repeat.
+   of 20 ns within 4 us of each time where an earlier try stopped. A gate-drive sample at
+   slow_cold that stopped at 21 us and then at 211 us finished on its second repeat. The repeats
+   first also held every step to 0.5, 0.3, 0.2 and 0.1 us (F-30), and the quiescent-current bench
+   at typical then took 16 minutes on its third repeat, so a repeat now keeps the deck's own
+   steps outside the windows, and the shorter steps are kept for a stop whose log gives no time.
 
 F-38. ngspice lost the sweep results of the ready thresholds.
    A measure writes its result into the plot of the analysis it reads, and the next dc sweep

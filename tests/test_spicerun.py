@@ -113,7 +113,9 @@ class RunTest(unittest.TestCase):
         log = spicerun.run(folder, "deck", ["* t", ".control", "tran 1u 10u uic", ".endc", ".end"], "test", ("0.5u",))
         self.assertIn("figure = 3.5", log)
         with open(os.path.join(folder, "deck_retry1.sp")) as handle:
-            self.assertIn("4.0000000e-06 0", handle.read())
+            text = handle.read()
+        self.assertIn("4.0000000e-06 0", text)
+        self.assertIn("tran 1u 10u uic", text)
 
     def test_missing_paths(self):
         print("spicerun: missing signoff paths must fail")
