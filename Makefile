@@ -7,13 +7,13 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 LAYOUT := build/gds/jerboa_ldo.gds
 LEF := build/lef/jerboa_ldo.lef
 # every drawn cell, the macro last because it places the others
-DRAWN := $(filter $(addprefix layout/,jerboa_core.py jerboa_pass.py jerboa_divider.py jerboa_power.py jerboa_ldo.py),$(wildcard layout/jerboa_*.py))
+DRAWN := $(filter $(addprefix layout/,jerboa_core.py jerboa_pass.py jerboa_divider.py jerboa_ldo.py),$(wildcard layout/jerboa_*.py))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := typical slow_cold fast_hot slow_hot_low fast_cold_high fast_hot_low slow_cold_bcs fast_hot_wcs
 BLOCKS := bias divider ilim ilim_pair
 CROSSED := $(addprefix benches/blocks/,$(addsuffix .sp,$(BLOCKS))) benches/function.sp
 
-.PHONY: all function test unit generated layout lef lef-update kelvin rules picture signoff pending divider blocks crossings stress loop-trace plots model-check tester-check spreads model-typical power-plot
+.PHONY: all function test unit generated layout lef lef-update kelvin rules picture signoff pending divider blocks crossings stress loop-trace plots model-check tester-check spreads model-typical
 
 all: function
 
@@ -31,13 +31,9 @@ generated:
 	$(PYTHON) circuit/make_divider.py --check
 
 # draw every cell into build/gds
-# The kit's PCell library writes fixed file names under the temporary folder as it loads, so
-# each drawing gets a folder of its own, or fault builds side by side overwrite each other's.
 layout:
 	@set -e; for script in $(DRAWN); do \
-		scratch=$$(mktemp -d); \
-		TMPDIR=$$scratch $(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
-		rm -rf $$scratch; \
+		$(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
 	done
 
 # LEF abstract of the macro, and its committed copy
@@ -139,12 +135,6 @@ spreads: layout
 # device stress over the transient benches at 3.6 V, written to doc/device_stress.rst
 stress:
 	$(PYTHON) benches/stress.py --corner fast_hot benches/function.sp benches/startup.sp benches/short.sp benches/line_reg.sp
-
-# datasheet plot of the en wake at slow_cold, from the power bench on the extracted leaves
-power-plot: layout
-	$(SIGNOFF) sim signoff/jerboa.toml power --corner slow_cold --out build/power_plot
-	$(PYTHON) benches/power_plot.py build/power_plot/spec/power/slow_cold/wake.dat doc/wake_slow_cold.png \
-		--title "en wake, 1 uF and 10 mA, slow_cold (extracted leaves, bench power)"
 
 # datasheet plots: benches on the extracted core, and the 1,000 model parts (needs matplotlib)
 plots: layout

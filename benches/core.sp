@@ -2,7 +2,6 @@
 .include ../circuit/jerboa_core.spice
 .include ../circuit/jerboa_pass.spice
 .include ../circuit/jerboa_divider.spice
-.include ../circuit/jerboa_power.spice
 .include fixture.spice
 
 Xsupply vin 0 supply ramp=100u level={vdd}
@@ -16,11 +15,9 @@ Vload load_set 0 pwl(0 0 400u 0 410u 20m)
 Xload vout 0 load_set electronic_load
 
 * core with the pass device and the divider as its load
-Xcore vin vout 0 vref fb gate sense en pbias nbias floor jerboa_core
+Xcore vin vout 0 vref fb gate sense en jerboa_core
 Xpass vin sense gate vout 0 jerboa_pass
-Xdivider vout 0 fb vin trim4 trim3 trim2 trim1 trim0 tap_rise tap_fall jerboa_divider
-Xpower vin 0 vout vref en gate pbias nbias floor tap_rise tap_fall ready jerboa_power
-Xready ready 0 ready_load
+Xdivider vout 0 fb vin trim4 trim3 trim2 trim1 trim0 jerboa_divider
 
 .save v(vout) v(vin) v(gate)
 

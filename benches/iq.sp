@@ -10,16 +10,14 @@ Vmeter vin vin_on dc 0
 Ren vin en_on 1k
 Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
-Xdut vin_on vout 0 vref en_on trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
-Xready ready 0 ready_load
+Xdut vin_on vout 0 vref en_on trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
 * disabled part
 Vmeter_off vin vin_off dc 0
 Ren_off en_off 0 1k
 Xtrim_off vin 0 trim4_off trim3_off trim2_off trim1_off trim0_off trim_pins code=16
 Xcap_off vout_off 0 output_cap cout=0.47u
-Xdut_off vin_off vout_off 0 vref en_off trim4_off trim3_off trim2_off trim1_off trim0_off ready_off jerboa_ldo
-Xready_off ready_off 0 ready_load
+Xdut_off vin_off vout_off 0 vref en_off trim4_off trim3_off trim2_off trim1_off trim0_off jerboa_ldo
 
 .save v(vout) i(vmeter) i(vmeter_off)
 

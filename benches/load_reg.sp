@@ -9,8 +9,7 @@ Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
 Vload load_set 0 pwl(0 0 400u 0 401u 3.5m 600u 3.5m 601u 4m 800u 4m 801u 4.5m 1000u 4.5m 1001u 5m 1200u 5m 1201u 5.5m 1400u 5.5m 1401u 20m)
 Xload vout 0 load_set electronic_load
-Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
-Xready ready 0 ready_load
+Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
 .save v(vout)
 

@@ -9,10 +9,9 @@ Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout={cout}
 Vload load_set 0 pwl(0 0.2m 400u 0.2m 401u 20m 500u 20m 501u 0.2m)
 Xload vout 0 load_set electronic_load
-Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
-Xready ready 0 ready_load
+Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
-.save v(vout) v(ready) v(vin)
+.save v(vout)
 
 .control
 set num_threads=1
@@ -27,11 +26,5 @@ let undershoot_mv = 1000 * (before - lowest)
 let overshoot_mv = 1000 * (highest - settled)
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
-
-* ready stays high through both steps
-meas tran ready_least min v(ready) from=380u to=600u
-meas tran supply avg v(vin) from=380u to=600u
-let ready_step_pct = 100 * ready_least / supply
-echo "ready_step_pct = $&ready_step_pct"
 .endc
 .end

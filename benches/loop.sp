@@ -12,11 +12,9 @@ Xload vout 0 load_set electronic_load
 
 * regulator opened at fb
 * The probe sits between the divider tap and the amplifier input, which is a MOS gate.
-Xcore vin vout 0 vref fbamp gate sense en pbias nbias floor jerboa_core
+Xcore vin vout 0 vref fbamp gate sense en jerboa_core
 Xpass vin sense gate vout 0 jerboa_pass
-Xdivider vout 0 fbtap vin trim4 trim3 trim2 trim1 trim0 tap_rise tap_fall jerboa_divider
-Xpower vin 0 vout vref en gate pbias nbias floor tap_rise tap_fall ready jerboa_power
-Xready ready 0 ready_load
+Xdivider vout 0 fbtap vin trim4 trim3 trim2 trim1 trim0 jerboa_divider
 Vprobe fbamp fbtap dc 0 ac 1
 Iprobe 0 fbamp dc 0 ac 0
 

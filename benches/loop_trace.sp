@@ -16,11 +16,9 @@ Xload vout 0 load_set electronic_load
 * regulator with each return on its own node
 * Each split node hangs from vout through a zero-volt source, so the operating point is the
 * regulating one and every branch current still reaches vout.
-Xcore vin vout 0 vref fb gate sense en pbias nbias floor vout_supply vout_rl jerboa_core
+Xcore vin vout 0 vref fb gate sense en vout_supply vout_rl jerboa_core
 Xpass vin sense gate vout 0 jerboa_pass
-Xdivider vout_divider 0 fb vin trim4 trim3 trim2 trim1 trim0 tap_rise tap_fall jerboa_divider
-Xpower vin 0 vout vref en gate pbias nbias floor tap_rise tap_fall ready jerboa_power
-Xready ready 0 ready_load
+Xdivider vout_divider 0 fb vin trim4 trim3 trim2 trim1 trim0 jerboa_divider
 Vdivider vout_divider vout dc 0 ac 0
 Vsupply vout_supply vout dc 0 ac 0
 Vrl vout_rl vout dc 0 ac 0

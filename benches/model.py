@@ -34,32 +34,6 @@ POLE_GRID = [10 ** (4 + k / 40) for k in range(6 * 40 + 1)]  # 10 kHz to 10 GHz
 # cannot sink and a falling output with no load would still be settling.
 EXTRA_WINDOWS = ((16, None, 20e-3), (16, None, 0.0), (16, 3.0, 20e-3), (16, 3.6, 0.0))
 FULL_LOAD = 20e-3
-# ready's comparator on a forced output at code 16, as fractions of vref / BETA_MID
-THRESHOLD_SPAN = (0.80, 0.99)
-THRESHOLD_STEP = 1e-3
-FLOOR_SPAN = (0.9, 0.55)
-FLOOR_STEP = 2e-3
-DISCHARGE_LEVELS = [round(0.05 * k, 2) for k in range(1, 25)]  # 50 mV to 1.2 V
-VIN_ON_LOW = 0.9
-VIN_ON_STEP = 0.02
-VIN_ON_CURRENT = 1e-3
-# An output held at 0 V draws the current limit at the corner's supply. An operating point at
-# a lower supply found a state that drew a fraction of it, so the sweep starts at the corner's
-# supply and fails on a start below this.
-VIN_ON_START_CURRENT = 10e-3
-# wake from en at 1 uF and 10 mA, as in the power bench
-WAKE_COUT = 1e-6
-WAKE_LOAD = 10e-3
-EN_AT = 10e-6
-EN_EDGE = 1e-6
-WAKE_SPAN = 340e-6
-FINAL_AVERAGE = 20e-6
-SLOPE_LEVELS = (0.2, 0.7)
-# An operating point that needed a transient to settle leaves the soft-start ramp low, so the
-# short waits until any wake from it has ended.
-SHORT_AT = 300e-6
-READY_WAIT = 10e-6
-POWER_FIGURES = ("wake_us", "ready_after_us", "overshoot_pct", "fall_v", "rise_v", "discharge_ms", "short_ready_us")
 
 
 class ModelError(Exception):
@@ -139,6 +113,22 @@ def fit_loop(frequency, gain):
     return {"t0": t0, "f_out": f_out, "f_unity": f_unity, "f_first": f_first, "f_gate": f_gate, "fit_rms_deg": rms}
 
 
+def window_deck(root, header, netlist, windows, measures, extra=(), stop=None):
+    """Transient deck that holds each window (code, vin, load) as the trim search does."""
+    end = stop if stop is not None else trim.window_end(len(windows) - 1)
+    lines = ["* jerboa-rail model characterisation"] + trim.circuit(root, header, netlist, windows, "vout_pin")
+    lines += ["Vmeter vout_pin vout dc 0"] + list(extra)
+    lines += [".save v(vout) v(xdut.gate) i(vmeter)", ".control", "set num_threads=1", "set numdgt=12", f"tran {trim.STEP:g} {end:.9g} uic"]
+    for name, expression, start, finish in measures:
+        lines += [
+            f"let e_{name} = {expression}",
+            f"meas tran m_{name} avg e_{name} from={start:.9g} to={finish:.9g}",
+            f"print m_{name}",
+        ]
+    lines += [".endc", ".end"]
+    return lines
+
+
 def parse_values(log, names):
     """Values of lines 'm_NAME = NUMBER' that print writes, one for each name."""
     found = {}
@@ -162,286 +152,34 @@ def parse_values(log, names):
     return found
 
 
-def includes(root, header, netlist):
-    return [
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/circuit/jerboa_ldo.spice",
-        f".include {root}/benches/fixture.spice",
-    ]
+def window_measure(name, number, expression="v(vout)"):
+    finish = trim.window_end(number)
+    return (name, expression, finish - trim.SETTLE, finish)
 
 
-def measure_lines(names):
-    return [f"print m_{name}" for name in names]
-
-
-def points_windows(vdd):
-    """The compared windows, then code 16 at the trim load at each end of the supply."""
-    return compared_windows(vdd) + [(16, vin, trim.TRIM_LOAD) for vin in LINE_SUPPLIES]
-
-
-def points_deck(root, header, netlist, windows):
-    """One transient that holds each window (code, vin, load) as the trim search does, from the
-    operating point of the first, with the output averaged over the end of each window and the
-    pass VGS over the ends of code 16's windows at the trim load and at full load."""
-    end = trim.window_end(len(windows) - 1)
-    lines = ["* jerboa-rail model points"] + trim.circuit(root, header, netlist, windows, "vout_pin", settled=True)
-    lines += [
-        "Vmeter vout_pin vout dc 0",
-        ".save v(vout) v(xdut.gate)",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        f"tran {trim.STEP:g} {end:.9g}",
-        "meas tran m_op_vout find v(vout) at=0",
-        "let e_vgs = v(xdut.gate) - v(vout)",
-    ]
-    names = ["op_vout"]
-    for number in range(len(windows)):
-        finish = trim.window_end(number)
-        lines.append(f"meas tran m_window{number} avg v(vout) from={finish - trim.SETTLE:.9g} to={finish:.9g}")
-        names.append(f"window{number}")
-    for name, number in (("vgs_pass", 16), ("vgs_full", CODES)):
-        finish = trim.window_end(number)
-        lines.append(f"meas tran m_{name} avg e_vgs from={finish - trim.SETTLE:.9g} to={finish:.9g}")
-        names.append(name)
-    lines += measure_lines(names) + [".endc", ".end"]
-    return lines, names
-
-
-def points_run(root, header, netlist, folder, vdd):
-    """Settled outputs of the compared windows, and the values of the divider law, LINE and
-    the pass device."""
-    windows = points_windows(vdd)
-    lines, names = points_deck(root, header, netlist, windows)
-    log = spicerun.run(folder, "points", lines, "model", spicerun.RETRY_STEPS)
-    values = parse_values(log, names)
-    outputs = [values[f"window{number}"] for number in range(len(windows))]
-    for number, volts in enumerate(outputs):
-        if not trim.VALID[0] <= volts <= trim.VALID[1]:
-            raise ModelError(f"window {number} at {volts} V is not a regulating state")
-    # a point in the dead or parked state reads far from the first window (failure note F-32)
-    if abs(values["op_vout"] - outputs[0]) > trim.OP_MATCH_V:
-        raise ModelError(f"the operating point gave {values['op_vout']} V against {outputs[0]} V settled "
-                         "in the first window: it is not the regulating state")
-    line_low, line_high = outputs[-len(LINE_SUPPLIES):]
-    char = {
-        "v_first": outputs[PROBE_CODES[0]],
-        "v_second": outputs[PROBE_CODES[1]],
-        "vgs_pass": values["vgs_pass"],
-        "v_low_supply": line_low,
-        "v_high_supply": line_high,
-        "vgs_full": values["vgs_full"],
-    }
-    return outputs[:-len(LINE_SUPPLIES)], char
-
-
-def ready_deck(root, header, netlist, vdd):
-    """DC sweeps of a forced output at code 16: ready's thresholds, vref's floor, the discharge
-    current with en low and the supply at which an output held at 0 V first draws current."""
-    nominal = VREF / BETA_MID
-    low, high = (fraction * nominal for fraction in THRESHOLD_SPAN)
-    half = vdd / 2
-    lines = ["* jerboa-rail ready and off state"] + includes(root, header, netlist) + [
-        f"Vsupply vin 0 dc {vdd:g}",
-        f"Vreference vref_source 0 dc {VREF:g}",
-        "Rreference vref_source vref 10k",
-        "Venable_set enable_set 0 dc 1",
-        "Benable enable 0 v = v(vin) * v(enable_set)",
-        "Renable enable en 1k",
-        "Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16",
-        f"Vforce vout 0 dc {nominal:.9g}",
-        "Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo",
-        "Xready ready 0 ready_load",
-        ".save v(ready) i(vforce)",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        # thresholds, rising then falling
-        f"dc vforce {low:.9g} {high:.9g} {THRESHOLD_STEP:g}",
-        f"meas dc m_rise_v when v(ready)={half:g} rise=1",
-        "print m_rise_v",
-        f"dc vforce {high:.9g} {low:.9g} {-THRESHOLD_STEP:g}",
-        f"meas dc m_fall_v when v(ready)={half:g} fall=1",
-        "print m_fall_v",
-        # The floor sweep falls from vref's level, since an operating point at a low vref
-        # needed a transient to settle.
-        f"alter vforce dc={nominal:.9g}",
-        f"dc vreference {FLOOR_SPAN[0]:g} {FLOOR_SPAN[1]:g} {-FLOOR_STEP:g}",
-        f"meas dc m_floor_v when v(ready)={half:g} fall=1",
-        "print m_floor_v",
-        # discharge current with en low
-        f"alter vreference dc={VREF:g}",
-        "alter venable_set dc=0",
-        f"dc vforce {DISCHARGE_LEVELS[0]:g} {DISCHARGE_LEVELS[-1]:g} {DISCHARGE_LEVELS[1] - DISCHARGE_LEVELS[0]:g}",
-    ]
-    lines += [f"meas dc m_off{number} find i(vforce) at={level:g}" for number, level in enumerate(DISCHARGE_LEVELS)]
-    lines += measure_lines([f"off{number}" for number in range(len(DISCHARGE_LEVELS))])
-    lines += [
-        # supply at which an output held at 0 V draws current, falling from the corner's supply
-        "alter venable_set dc=1",
-        "alter vforce dc=0",
-        f"dc vsupply {vdd:g} {VIN_ON_LOW:g} {-VIN_ON_STEP:g}",
-        f"meas dc m_vin_on_start find i(vforce) at={vdd:g}",
-        f"meas dc m_vin_on when i(vforce)={VIN_ON_CURRENT:g} fall=1",
-        "print m_vin_on_start",
-        "print m_vin_on",
-        ".endc",
-        ".end",
-    ]
-    return lines
-
-
-READY_NAMES = ["rise_v", "fall_v", "floor_v", "vin_on_start", "vin_on"] + [f"off{number}" for number in range(len(DISCHARGE_LEVELS))]
-
-
-def ready_run(root, header, netlist, folder, vdd):
-    log = spicerun.run(folder, "ready", ready_deck(root, header, netlist, vdd), "model")
-    values = parse_values(log, READY_NAMES)
-    if values["vin_on_start"] < VIN_ON_START_CURRENT:
-        raise ModelError(f"an output held at 0 V draws {1e3 * values['vin_on_start']:.3f} mA at {vdd:g} V: "
-                         "the sweep did not start from the running state")
-    # i(vforce) is positive when the macro drives the forced output, so it draws the negative
-    seconds, resistance = discharge_fit(DISCHARGE_LEVELS, [-values[f"off{number}"] for number in range(len(DISCHARGE_LEVELS))],
-                                        WAKE_COUT)
-    return {"rise_v": values["rise_v"], "fall_v": values["fall_v"], "floor_v": values["floor_v"],
-            "vin_on": values["vin_on"], "discharge_s": seconds, "discharge_ohm": resistance}
-
-
-def wake_deck(root, header, netlist, vdd):
-    """en raised at EN_AT from the operating point with en low, 1 uF and 10 mA, as in the power bench."""
-    stop = EN_AT + WAKE_SPAN
-    half = vdd / 2
-    lines = ["* jerboa-rail model wake"] + includes(root, header, netlist) + [
-        f"Xsupply vin 0 supply_held level={vdd:g}",
-        "Xref vref 0 reference_held",
-        f"Venable enable 0 pwl(0 0 {EN_AT:.9g} 0 {EN_AT + EN_EDGE:.9g} {vdd:g})",
-        "Renable enable en 1k",
-        "Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16",
-        f"Xcap vout 0 output_cap cout={WAKE_COUT:g}",
-        f"Vset set 0 dc {WAKE_LOAD:g}",
-        "Xload vout 0 set electronic_load",
-        "Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo",
-        "Xready ready 0 ready_load",
-        ".save v(vout) v(ready) v(en)",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        f"tran {trim.STEP:g} {stop:.9g}",
-        f"meas tran m_final avg v(vout) from={stop - FINAL_AVERAGE:.9g} to={stop:.9g}",
-        f"meas tran m_t_en when v(en)={half:g} rise=1",
-        f"let level_low = {SLOPE_LEVELS[0]:g} * m_final",
-        f"let level_high = {SLOPE_LEVELS[1]:g} * m_final",
-        "let level_within = 0.99 * m_final",
-        "meas tran m_t_low when v(vout)=$&level_low rise=1",
-        "meas tran m_t_high when v(vout)=$&level_high rise=1",
-        "meas tran m_t_within when v(vout)=$&level_within rise=1",
-        f"meas tran m_t_ready when v(ready)={half:g} rise=1",
-        f"meas tran m_peak max v(vout) from={EN_AT:.9g} to={stop:.9g}",
-    ]
-    lines += measure_lines(WAKE_NAMES) + [".endc", ".end"]
-    return lines
-
-
-WAKE_NAMES = ["final", "t_en", "t_low", "t_high", "t_within", "t_ready", "peak"]
-
-
-def wake_run(root, header, netlist, folder, vdd):
-    log = spicerun.run(folder, "wake", wake_deck(root, header, netlist, vdd), "model", spicerun.RETRY_STEPS)
-    return wake_figures(parse_values(log, WAKE_NAMES), vdd)
-
-
-def short_deck(root, header, netlist, vdd):
-    """A short of 0.1 Ohm with a 1 us edge at SHORT_AT, from the regulating operating point at
-    code 16 and the trim load, as in the short bench."""
-    stop = SHORT_AT + SHORT_HOLD
-    lines = ["* jerboa-rail model short"]
-    lines += trim.circuit(root, header, netlist, [(16, vdd, trim.TRIM_LOAD)], "vout_pin", settled=True)
-    lines += [
-        "Vmeter vout_pin vout dc 0",
-        f"Vcontrol control 0 pwl(0 0 {SHORT_AT:.9g} 0 {SHORT_AT + 1e-6:.9g} {SHORT_CONDUCTANCE:g})",
+def char_run(root, header, netlist, folder, vdd):
+    """Offset, step, line, pass VGS at the trim load and at 20 mA, and the short current."""
+    windows = [(PROBE_CODES[0], vdd, trim.TRIM_LOAD), (PROBE_CODES[1], vdd, trim.TRIM_LOAD), (16, vdd, trim.TRIM_LOAD)]
+    windows += [(16, vin, trim.TRIM_LOAD) for vin in LINE_SUPPLIES]
+    windows += [(16, vdd, FULL_LOAD), (16, vdd, trim.TRIM_LOAD)]
+    short_start = trim.window_end(len(windows) - 2)
+    stop = short_start + SHORT_HOLD
+    extra = [
+        "* short of 0.1 Ohm with 1 us edges, as in the short bench",
+        f"Vcontrol control 0 pwl(0 1n {short_start:.9g} 1n {short_start + 1e-6:.9g} {SHORT_CONDUCTANCE:g})",
         "Bshort vout 0 i = v(vout) * v(control)",
-        ".save v(vout) v(ready) i(vmeter)",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=12",
-        f"tran {trim.STEP:g} {stop:.9g}",
-        "meas tran m_op_vout find v(vout) at=0",
-        f"meas tran m_ready_before avg v(ready) from={SHORT_AT - READY_WAIT:.9g} to={SHORT_AT:.9g}",
-        f"meas tran m_short_current avg i(vmeter) from={stop - SHORT_AVERAGE:.9g} to={stop:.9g}",
-        f"meas tran m_t_ready when v(ready)={vdd / 2:g} fall=1",
     ]
-    lines += measure_lines(SHORT_NAMES) + [".endc", ".end"]
-    return lines
-
-
-SHORT_NAMES = ["op_vout", "ready_before", "short_current", "t_ready"]
-
-
-def short_run(root, header, netlist, folder, vdd):
-    log = spicerun.run(folder, "short", short_deck(root, header, netlist, vdd), "model", spicerun.RETRY_STEPS)
-    values = parse_values(log, SHORT_NAMES)
-    if not trim.VALID[0] <= values["op_vout"] <= trim.VALID[1]:
-        raise ModelError(f"the short starts from {values['op_vout']} V, not a regulating state")
-    if values["ready_before"] < 0.9 * vdd:
-        raise ModelError(f"ready reads {values['ready_before']} V before the short")
-    if values["t_ready"] <= SHORT_AT:
-        raise ModelError("ready fell before the short")
-    return {"short_current": values["short_current"], "short_ready_s": values["t_ready"] - SHORT_AT}
-
-
-def discharge_fit(levels, currents, cout):
-    """Time to discharge cout from the highest level to the lowest, and the resistance that does
-    it in the same time, from the current drawn at each level.
-
-    The time is cout times the integral of v / i over ln v, which holds its trapezoids exact
-    for a resistor.
-    """
-    if len(levels) != len(currents) or len(levels) < 2:
-        raise ModelError("the discharge needs a current at each of two or more levels")
-    for level, current in zip(levels, currents):
-        if not (math.isfinite(level) and math.isfinite(current)) or level <= 0 or current <= 0:
-            raise ModelError(f"the discharge draws {current} A at {level} V")
-    if any(higher <= lower for lower, higher in zip(levels, levels[1:])):
-        raise ModelError("the discharge levels do not rise")
-    ratios = [level / current for level, current in zip(levels, currents)]
-    logs = [math.log(level) for level in levels]
-    integral = sum(0.5 * (ratios[k] + ratios[k + 1]) * (logs[k + 1] - logs[k]) for k in range(len(levels) - 1))
-    seconds = cout * integral
-    return seconds, integral / (logs[-1] - logs[0])
-
-
-def wake_figures(values, vdd):
-    """Ramp slope, delay and headroom, and the wake figures, from the wake run's times.
-
-    The output follows the ramp, so its slope between two shares of the final value is the
-    ramp's, and the line through them meets 0 V a delay after en. ready rises when the soft
-    start ends, with that line RAMP_HEADROOM below vin.
-    """
-    missing = [name for name in WAKE_NAMES if name not in values]
-    if missing:
-        raise ModelError(f"the wake lacks {', '.join(missing)}")
-    final, t_en = values["final"], values["t_en"]
-    if final <= 0:
-        raise ModelError("the wake ends with no output")
-    times = [t_en, values["t_low"], values["t_high"], values["t_within"]]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ModelError("the wake's times are out of order: " + ", ".join(f"{t:.6g}" for t in times))
-    if values["t_ready"] <= values["t_within"]:
-        raise ModelError("ready rose before the output came within 1%")
-    slope = (SLOPE_LEVELS[1] - SLOPE_LEVELS[0]) * final / (values["t_high"] - values["t_low"])
-    start = values["t_low"] - SLOPE_LEVELS[0] * final / slope
-    headroom = vdd - slope * (values["t_ready"] - start)
-    if not 0 < headroom < vdd:
-        raise ModelError(f"the ramp ends {headroom} V below vin")
-    return {
-        "slope": slope,
-        "delay": start - t_en,
-        "headroom": headroom,
-        "wake_s": values["t_within"] - t_en,
-        "ready_s": values["t_ready"] - t_en,
-        "overshoot": (values["peak"] - final) / final,
-    }
+    measures = [
+        window_measure("v_first", 0),
+        window_measure("v_second", 1),
+        window_measure("vgs_pass", 2, "v(xdut.gate)-v(vout)"),
+        window_measure("v_low_supply", 3),
+        window_measure("v_high_supply", 4),
+        window_measure("vgs_full", 5, "v(xdut.gate)-v(vout)"),
+        ("short_current", "i(vmeter)", stop - SHORT_AVERAGE, stop),
+    ]
+    log = spicerun.run(folder, "char", window_deck(root, header, netlist, windows, measures, extra, stop), "model", spicerun.RETRY_STEPS)
+    return parse_values(log, [name for name, _, _, _ in measures])
 
 
 def compared_windows(vdd):
@@ -449,6 +187,13 @@ def compared_windows(vdd):
     windows = [(code, vdd, trim.TRIM_LOAD) for code in range(CODES)]
     windows += [(code, vdd if vin is None else vin, load) for code, vin, load in EXTRA_WINDOWS]
     return windows
+
+
+def codes_run(root, header, netlist, folder, windows):
+    measures = [window_measure(f"window{number}", number) for number in range(len(windows))]
+    log = spicerun.run(folder, "codes", window_deck(root, header, netlist, windows, measures), "model", spicerun.RETRY_STEPS)
+    values = parse_values(log, [name for name, _, _, _ in measures])
+    return [values[f"window{number}"] for number in range(len(windows))]
 
 
 def loop_run(root, header, netlist, folder):
@@ -460,9 +205,7 @@ def loop_run(root, header, netlist, folder):
     return fit_loop(frequency, gain)
 
 
-def parameters_of(char, loop, power, vdd):
-    """Model parameters from the points, short and loop runs (char, loop) and the ready and wake
-    runs (power)."""
+def parameters_of(char, loop, vdd):
     offset, step = divider_law(char["v_first"], char["v_second"])
     line = (char["v_high_supply"] - char["v_low_supply"]) / (LINE_SUPPLIES[1] - LINE_SUPPLIES[0])
     g_out = 2 * math.pi * loop["f_out"] * COUT - 1 / RDIV
@@ -473,21 +216,6 @@ def parameters_of(char, loop, power, vdd):
     if char["vgs_full"] <= char["vgs_pass"]:
         raise ModelError("the pass VGS does not rise with the load")
     g_pass = (FULL_LOAD - trim.TRIM_LOAD) / (char["vgs_full"] - char["vgs_pass"])
-
-    # ready's thresholds over the divider law's output at code 16, which the model scales by code
-    reference = law_output(16, offset, step)
-    rise, fall = power["rise_v"] / reference, power["fall_v"] / reference
-    if not 0 < fall < rise < 1:
-        raise ModelError(f"ready's thresholds {fall:.5f} (falling) and {rise:.5f} (rising) are not "
-                         "below one and apart the right way")
-    if not 0 < power["floor_v"] < VREF:
-        raise ModelError(f"vref's floor at {power['floor_v']} V does not lie below vref")
-    if not 0 < power["vin_on"] < vdd:
-        raise ModelError(f"the output draws current only from {power['vin_on']} V of supply")
-    if not 0 < power["discharge_ohm"] < RDIV:
-        raise ModelError(f"the discharge of {power['discharge_ohm']} Ohm is no stronger than the divider")
-    if power["slope"] <= 0:
-        raise ModelError("the soft start does not rise")
     return {
         "OFFSET": offset,
         "STEP": step,
@@ -501,38 +229,22 @@ def parameters_of(char, loop, power, vdd):
         "VGS_PASS": char["vgs_pass"],
         "G_PASS": g_pass,
         "ILIM": char["short_current"],
-        "RAMP_SLOPE": power["slope"],
-        "RAMP_DELAY": power["delay"],
-        "RAMP_HEADROOM": power["headroom"],
-        "VREF_FLOOR": power["floor_v"],
-        "READY_RISE": rise,
-        "READY_FALL": fall,
-        "R_OFF": 1 / (1 / power["discharge_ohm"] - 1 / RDIV),
-        "VIN_ON": power["vin_on"],
     }
 
 
 SOURCES = {
-    "OFFSET": "codes 8 and 24 at the trim load, run points",
-    "STEP": "codes 8 and 24 at the trim load, run points",
-    "LINE": "code 16 at 3.0 and 3.6 V and the trim load, run points",
+    "OFFSET": "codes 8 and 24 at the trim load, run char",
+    "STEP": "codes 8 and 24 at the trim load, run char",
+    "LINE": "code 16 at 3.0 and 3.6 V, run char",
     "VIN_SET": "supply of the corner",
     "I_TRIM": "trim load of the tester condition",
     "T0": "loop gain at the lowest frequency, run loop/small_signal",
     "G_OUT": "2 pi f_out 0.47 uF - 1/RDIV, f_out the loop gain's -3 dB point, run loop/small_signal",
     "F_FIRST": "excess phase of the loop gain, run loop/small_signal",
     "F_GATE": "excess phase of the loop gain, run loop/small_signal",
-    "VGS_PASS": "pass VGS at code 16 and the trim load, run points",
-    "G_PASS": "15.5 mA over the pass VGS from the trim load to 20 mA, run points",
-    "ILIM": "settled short of 0.1 Ohm, run short",
-    "RAMP_SLOPE": "output slope from 20 to 70% of its final value, en raised at 1 uF and 10 mA, run wake",
-    "RAMP_DELAY": "en to where that slope's line leaves 0 V, run wake",
-    "RAMP_HEADROOM": "vin less that line at ready's rise, run wake",
-    "VREF_FLOOR": "falling vref at ready's fall, output held at code 16, run ready",
-    "READY_RISE": "rising output at ready's rise over the divider law at code 16, runs ready and points",
-    "READY_FALL": "falling output at ready's fall over the divider law at code 16, runs ready and points",
-    "R_OFF": "beside RDIV, discharges 1 uF from 1.2 V to 50 mV in the time of the en-low current, run ready",
-    "VIN_ON": "supply falling from the corner's where an output held at 0 V draws 1 mA, run ready",
+    "VGS_PASS": "pass VGS at code 16 and the trim load, run char",
+    "G_PASS": "15.5 mA over the pass VGS from the trim load to 20 mA, run char",
+    "ILIM": "settled short of 0.1 Ohm, run char",
 }
 
 
@@ -591,59 +303,6 @@ def model_points(text, count=CODES):
     return [found[window] for window in range(count)]
 
 
-def run_power(root, folder, vdd):
-    """The model's figures on the power-mode cases, from Icarus."""
-    binary = os.path.join(folder, "model_power")
-    compile_command = [
-        "iverilog", "-g2012", "-I", folder, "-o", binary, f"-Pjerboa_power_tb.VIN={vdd!r}",
-        f"-Pjerboa_power_tb.EN_NS={EN_AT * 1e9!r}", f"-Pjerboa_power_tb.WAKE_NS={WAKE_SPAN * 1e9!r}",
-        os.path.join(root, "model", "jerboa_ldo.sv"), os.path.join(root, "model", "jerboa_power_tb.sv"),
-    ]
-    for command in (compile_command, ["vvp", "-n", binary]):
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "icarus.log"), "a") as handle:
-            handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise ModelError(f"{command[0]} exited with {result.returncode}, see icarus.log")
-    return model_figures(result.stdout)
-
-
-def model_figures(text, names=POWER_FIGURES):
-    """Lines 'model_figure NAME VALUE' of the model's power run, one for each name."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("model_figure"):
-            continue
-        match = re.fullmatch(r"model_figure (\w+) (\S+)", line.strip())
-        if not match:
-            raise ModelError(f"unreadable line: {line.strip()}")
-        name = match.group(1)
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"unreadable value in: {line.strip()}") from None
-        if not math.isfinite(value) or name in found or name not in names:
-            raise ModelError(f"bad model figure: {line.strip()}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ModelError(f"figures missing from the model run: {', '.join(missing)}")
-    return found
-
-
-def power_table(transistors, model):
-    """Rows (figure, transistors, model, unit) of the power-mode comparison."""
-    return [
-        ("ready's rising threshold", transistors["rise_v"], model["rise_v"], "V"),
-        ("ready's falling threshold", transistors["fall_v"], model["fall_v"], "V"),
-        ("wake to within 1%, 1 uF and 10 mA", 1e6 * transistors["wake_s"], model["wake_us"], "us"),
-        ("ready after en", 1e6 * transistors["ready_s"], model["ready_after_us"], "us"),
-        ("overshoot of the wake", 100 * transistors["overshoot"], model["overshoot_pct"], "%"),
-        ("discharge of 1 uF to 50 mV, en low", 1e3 * transistors["discharge_s"], model["discharge_ms"], "ms"),
-        ("ready's fall after a short of 0.1 Ohm", 1e6 * transistors["short_ready_s"], model["short_ready_us"], "us"),
-    ]
-
-
 def largest_difference(model, transistors):
     """Largest |model - transistors| in mV and its code."""
     if len(model) != CODES or len(transistors) != CODES:
@@ -663,35 +322,25 @@ def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     windows = compared_windows(vdd)
     try:
-        # the ngspice runs, two at a time
+        # run the long code sweep beside the characterisation
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-            points = pool.submit(points_run, root, header, netlist, folder, vdd)
-            ready = pool.submit(ready_run, root, header, netlist, folder, vdd)
-            wake = pool.submit(wake_run, root, header, netlist, folder, vdd)
-            short = pool.submit(short_run, root, header, netlist, folder, vdd)
-            loop = pool.submit(loop_run, root, header, netlist, folder)
-            transistors, char = points.result()
-            power = {**ready.result(), **wake.result(), **short.result()}
-            char["short_current"] = power["short_current"]
-            loop = loop.result()
-        parameters = parameters_of(char, loop, power, vdd)
+            codes = pool.submit(codes_run, root, header, netlist, folder, windows)
+            char = char_run(root, header, netlist, folder, vdd)
+            loop = loop_run(root, header, netlist, folder)
+            transistors = codes.result()
+        parameters = parameters_of(char, loop, vdd)
         with open(os.path.join(folder, "jerboa_params.svh"), "w") as handle:
             handle.write(params_text(parameters, corner))
         model = run_model(root, folder, windows)
         error_mv, worst = largest_difference(model[:CODES], transistors[:CODES])
-        figures = run_power(root, folder, vdd)
     except (ModelError, spicerun.RunError, acbench.BenchError, loopgain.LoopDataError, trim.TrimError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model: parameters in {os.path.join(folder, 'jerboa_params.svh')}, from the transistors at {corner}")
+    print(f"model: parameters in {os.path.join(folder, 'jerboa_params.svh')}, from the extracted core at {corner}")
     for number, (code, vin, load) in enumerate(windows):
         print(f"model: code {code:2d} at {vin:g} V and {load * 1e3:g} mA: transistors {transistors[number]:.6f} V "
               f"model {model[number]:.6f} V difference {1000 * (model[number] - transistors[number]):+.3f} mV")
-    print("model: power modes, printed and not judged")
-    print(f"model: {'figure':<40} {'transistors':>12} {'model':>12}  unit")
-    for name, measured, modelled, unit in power_table(power, figures):
-        print(f"model: {name:<40} {measured:12.5f} {modelled:12.5f}  {unit}")
     extra_mv = max(1000 * abs(m - t) for m, t in zip(model[CODES:], transistors[CODES:]))
     print(f"offset_pct = {100 * parameters['OFFSET']:.5f}")
     print(f"step_per_code = {parameters['STEP']:.6e}")
@@ -705,14 +354,6 @@ def main():
     print(f"vgs_pass_v = {parameters['VGS_PASS']:.5f}")
     print(f"g_pass_ms = {1000 * parameters['G_PASS']:.4f}")
     print(f"ilim_ma = {1000 * parameters['ILIM']:.4f}")
-    print(f"ramp_slope_v_per_ms = {1e-3 * parameters['RAMP_SLOPE']:.5f}")
-    print(f"ramp_delay_us = {1e6 * parameters['RAMP_DELAY']:.4f}")
-    print(f"ramp_headroom_v = {parameters['RAMP_HEADROOM']:.5f}")
-    print(f"vref_floor_v = {parameters['VREF_FLOOR']:.5f}")
-    print(f"ready_rise_pct = {100 * parameters['READY_RISE']:.4f}")
-    print(f"ready_fall_pct = {100 * parameters['READY_FALL']:.4f}")
-    print(f"r_off_ohm = {parameters['R_OFF']:.3f}")
-    print(f"vin_on_v = {parameters['VIN_ON']:.4f}")
     print(f"load_line_error_mv = {extra_mv:.4f}")
     print(f"worst_code = {worst}")
     print(f"max_error_mv = {error_mv:.4f}")

@@ -10,11 +10,11 @@ Vout vout 0 dc 1.2
 
 * one divider at each code, on a shared vout and vin
 Xtrim_low vin 0 low4 low3 low2 low1 low0 trim_pins code=0
-Xlow vout 0 fb_low vin low4 low3 low2 low1 low0 rise_low fall_low jerboa_divider
+Xlow vout 0 fb_low vin low4 low3 low2 low1 low0 jerboa_divider
 Xtrim_mid vin 0 mid4 mid3 mid2 mid1 mid0 trim_pins code=16
-Xmid vout 0 fb_mid vin mid4 mid3 mid2 mid1 mid0 rise_mid fall_mid jerboa_divider
+Xmid vout 0 fb_mid vin mid4 mid3 mid2 mid1 mid0 jerboa_divider
 Xtrim_high vin 0 high4 high3 high2 high1 high0 trim_pins code=31
-Xhigh vout 0 fb_high vin high4 high3 high2 high1 high0 rise_high fall_high jerboa_divider
+Xhigh vout 0 fb_high vin high4 high3 high2 high1 high0 jerboa_divider
 
 .save v(vout) v(fb_low) v(fb_mid) v(fb_high)
 

@@ -167,8 +167,7 @@ def circuit(root, header, netlist, windows, output="vout", settled=False):
         "Xcap vout 0 output_cap cout=0.47u",
         f"Vload load_set 0 {pwl([load for _, _, load in windows], RAMP, LOAD_RISE, settled)}",
         "Xload vout 0 load_set electronic_load",
-        f"Xdut vin {output} 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo",
-        "Xready ready 0 ready_load",
+        f"Xdut vin {output} 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo",
     ]
     for index, shift in zip((4, 3, 2, 1, 0), range(5)):
         levels = [vin * bits(code)[shift] for code, vin, _ in windows]

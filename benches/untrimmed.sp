@@ -12,8 +12,7 @@ Xtrim vin 0 trim4 trim3 trim2 trim1 trim0 trim_pins code=16
 Xcap vout 0 output_cap cout=0.47u
 Vload load_set 0 4.5m
 Xload vout 0 load_set electronic_load
-Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 ready jerboa_ldo
-Xready ready 0 ready_load
+Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo
 
 .save v(vout)
 

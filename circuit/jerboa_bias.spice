@@ -1,6 +1,6 @@
 * jerboa-rail bias
 
-.subckt jerboa_bias vin vss en pbias nbias tbias enb floor
+.subckt jerboa_bias vin vss en pbias nbias tbias enb
 
 * set the current by VGS over R
 * XM1's VGS of about 0.9 V across the string sets 9.8 uA at typical.
@@ -17,8 +17,8 @@ XMP2 regulate pbias vin vin sg13_hv_pmos w=24u l=2u ng=4
 XR1 nbias rref1 vss rppd w=1u l=14u
 XR2 rref1 rref2 vss rppd w=1u l=14u
 XR3 rref2 rref3 vss rppd w=1u l=14u
-XR4 rref3 floor vss rppd w=1u l=14u
-XR5 floor rref5 vss rppd w=1u l=14u
+XR4 rref3 rref4 vss rppd w=1u l=14u
+XR5 rref4 rref5 vss rppd w=1u l=14u
 XR6 rref5 rref6 vss rppd w=1u l=14u
 XR7 rref6 rref7 vss rppd w=1u l=14u
 XR8 rref7 rref8 vss rppd w=1u l=14u

@@ -31,8 +31,9 @@ The feedback divider is a string of 332 equal rppd units with a 32-tap switch tr
 in a part without mismatch, so one step is 4.24 mV at code 0 and 5.43 mV at code 31, and the
 reach is -6.0% to +6.4%.
 
-Power-up needs no sequencing: raise vin with en tied to it, or raise en later, and wait for
-ready. Power modes below describes the off state, the soft-start wake and the ready output.
+Power-up needs no sequencing: raise vin with en tied to it, or raise en later. With en low the
+reference is off, the pass gate is held at vss and the output discharges through its load and
+the divider's 83 kOhm.
 
 Pins
 ----
@@ -68,10 +69,6 @@ Pins
      - input
      - vin-level CMOS
      - binary code, trim4 is the MSB, a higher code gives a higher output
-   * - ready
-     - output
-     - vin-level CMOS
-     - high when the output is in its window, vref is present and the soft start has ended
 
 The trim pins are driven from outside the macro, from fuses or a register of the chip, and the
 macro holds no logic of its own.
@@ -269,73 +266,6 @@ Supply rejection and transients
 
 The plots are written by ``make plots`` from the benches named in their titles, on the extracted
 core.
-
-Power modes
------------
-
-The power modes are set by en and by the arrival of vref. A separate leaf, powered from vin,
-holds the enable buffer, the output discharge, a vref floor detector, the soft start and the
-ready comparator.
-
-.. list-table::
-   :header-rows: 1
-
-   * - State
-     - Entered by
-     - What the macro does
-     - ready
-   * - off
-     - en low
-     - reference, pull-up and first stage off, pass gate at vss, output discharged by a 20 um hv
-       NMOS to vss
-     - low
-   * - no reference
-     - en high with vref below its floor (0.70 to 0.80 V, 21/25 of the bias cell's VGS)
-     - the soft start holds the pass gate low, so the output stays within a fraction of a
-       millivolt of 0 V instead of parking at the second stage's threshold
-     - low
-   * - wake
-     - en rising, or vref crossing its floor while en is high
-     - a ramp starts from 0 V at about 12.5 V/ms and the soft start holds the output at the ramp
-       from the first microseconds, so a 1 uF output charges at about 12.5 mA above its load;
-       once the ramp passes the regulated output the loop takes over, and the soft start ends
-       when the ramp is within about one PMOS threshold of vin
-     - low
-   * - ready
-     - the output inside its window, vref above its floor and the soft start ended
-     - regulates
-     - high
-
-If en falls or vref drops below its floor at any time, the ramp returns to zero at once and the
-whole wake is repeated when both are back.
-
-The ready comparator compares vref with a tap of the trim divider that follows the trim code,
-through its own switch trees, so the window is a share of the trimmed output at every code: ready
-rises when the output passes 95% of it and falls when the output drops below 90%. The comparator
-never loads vref with a divider. Its tail and pull-ups come from the bias cell, so ready is low
-whenever the bias or en is off, including while vin ramps up from zero.
-
-Using ready
-~~~~~~~~~~~
-
-ready is a vin-level CMOS output. Level-shift it into the core domain and use it as the release of
-the reset of the circuits that run from vout: the output is within 5% of its target, vref is
-present and the inrush has ended when it rises. Do not use it as a precise supervisor: it falls
-only once the output is 10% low, and within about 0.2 us of a short. It stays high through load
-steps of 0.2 to 20 mA. After en falls, hold the load circuits in reset, because the discharge
-takes the output to below 50 mV within about 0.75 ms at 1 uF.
-
-Wake-up sequence
-~~~~~~~~~~~~~~~~
-
-.. image:: wake_slow_cold.png
-
-The plot shows en raised at 20 us into 1 uF and a 10 mA load at slow_cold. The input current
-steps to the load plus about 12.5 mA while the output follows the ramp, falls back to the load once
-the output is regulating, and ready rises when the soft start ends. It comes from ``make
-power-plot`` (power bench, extracted leaves).
-
-POWER_TABLE
 
 Trim procedure
 --------------

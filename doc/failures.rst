@@ -276,37 +276,3 @@ F-34. The select-line fault stopped failing once the divider was drawn.
    The fault swapped trim3's buffer outputs in the schematic only, and the main configuration
    now simulates the extracted divider, so the function row passed with the fault planted. The
    patch now swaps them in the drawn divider as well, and the fault redraws the layout.
-
-Power modes
------------
-
-F-35. With en low the input current rose from 2 nA to 52.7 uA.
-   The comparators' tails are cut with en low, and their outputs then floated to mid-rail,
-   where they held the inverters behind them half on. Each comparator output and the floor
-   detector's second stage now has a small clamp to its off level, driven by the enable
-   buffer. The off current is 1.4 to 42 nA on the schematic at the three corners (power bench).
-
-F-36. The soft start lost the gate while its ramp was near zero.
-   With the soft-start pair's well tied to its tail, the pair's common source followed the
-   ramp down to a few hundred millivolts, and the diode load had no room to turn the pull-down
-   on, so the first microseconds charged the output on the pull-up alone. The pair's well now
-   sits at vin. Wake inrush is 12.9 to 13.4 mA at 1 uF on the schematic.
-
-F-37. The start-up bench stopped at 1.7 us on every retry once the power leaf was added.
-   Where vin passes 0.5 to 0.8 V while vref arrives, the trim trees' switches and the
-   unpowered comparators leave nodes held by gate charge alone, and ngspice stopped with a time
-   step too small at 1.6 to 2.4 us with 1 us and with 0.1 us steps alike. The stop moved with any
-   change of the circuit or the steps, so it follows the step sequence more than a net (as in
-   F-32). The start-up deck now holds its steps to 20 ns over the first 6 us with a source whose
-   corners are breakpoints, and a stopped transient in any command bench is repeated with steps
-   of 20 ns within 4 us of each time where an earlier try stopped. A gate-drive sample at
-   slow_cold that stopped at 21 us and then at 211 us finished on its second repeat. The repeats
-   first also held every step to 0.5, 0.3, 0.2 and 0.1 us (F-30), and the quiescent-current bench
-   at typical then took 16 minutes on its third repeat, so a repeat now keeps the deck's own
-   steps outside the windows, and the shorter steps are kept for a stop whose log gives no time.
-
-F-38. ngspice lost the sweep results of the ready thresholds.
-   A measure writes its result into the plot of the analysis it reads, and the next dc sweep
-   makes a new current plot, so a result read after the second sweep of a code was no longer
-   found. The headroom bench now copies each result into a string variable before the next
-   sweep.

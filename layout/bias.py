@@ -54,8 +54,6 @@ RESISTOR_TAP = (-29.33, -28.93)
 RESISTOR_LENGTH = 14.0
 HEAD = 0.28
 HEAD_INSET = 0.02
-FLOOR_UNIT = 4
-FLOOR_X = 8.8
 
 # ports and capacitor
 PORT_Y = 17.6
@@ -250,10 +248,6 @@ def draw_resistors(sheet):
     ends = {"nbias": heads[1] + 0.5, "gate": heads[UNITS + 1] + 0.5, "vout": heads[UNITS + 2] + 0.5}
     for x in ends.values():
         sheet.via(x, high_head, 1, 3)
-
-    # tap floor on the link above its unit, between the two heads' contacts
-    ends["floor"] = heads[FLOOR_UNIT] + 1.5
-    sheet.via(ends["floor"], high_head, 1, 3)
     return ends, high_head
 
 
@@ -313,7 +307,6 @@ def draw(layout, labels=True):
     sheet.via(pbias_x, JOG_Y, 2, 3)
     sheet.wire(2, [(pbias_x, JOG_Y), (island_x, JOG_Y), (island_x, island_y)], METAL_PAD)
     bundle.metal3(pbias_x, JOG_Y, "pbias")
-    sheet.wire(3, [(pbias_x, JOG_Y), (pbias_x, PORT_Y)], WIRE)
     regulate_x = unit_drain(row_a, BIAS_UNITS["regulate"])
     bundle.metal3(regulate_x, ROW_B + STRAP_LOW, "regulate")
     tbias_x = unit_drain(row_a, BIAS_UNITS["tbias"])
@@ -325,7 +318,6 @@ def draw(layout, labels=True):
     sheet.wire(3, [(ends["nbias"], head_y), (ends["nbias"], PORT_Y)], WIRE)
     bundle.land(ends["nbias"], "nbias", 2)
     sheet.wire(3, [(ends["vout"], head_y), (ends["vout"], PORT_Y)], WIRE)
-    sheet.wire(3, [(ends["floor"], head_y), (FLOOR_X, head_y), (FLOOR_X, PORT_Y)], WIRE)
     bundle.draw()
 
     # join the tie rows and carry vss up the left side
@@ -338,8 +330,7 @@ def draw(layout, labels=True):
     # place the ports along the top edge
     ports = {}
     for net, x in (("vss", VSS_X), ("vin", VIN_X), ("nbias", ends["nbias"]), ("gate", gate_x),
-                   ("en", EN_X), ("enb", ENB_X), ("vout", ends["vout"]), ("tbias", tbias_x),
-                   ("pbias", pbias_x), ("floor", FLOOR_X)):
+                   ("en", EN_X), ("enb", ENB_X), ("vout", ends["vout"]), ("tbias", tbias_x)):
         ports[net] = sheet.port(x, PORT_Y, net, labels)
     box = sheet.cell.dbbox()
     print(f"bias: {CELL} {box.width():.2f} um by {box.height():.2f} um")

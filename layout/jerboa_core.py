@@ -9,10 +9,7 @@ import bias  # noqa: E402
 import limit  # noqa: E402
 from parts import Sheet, new_layout, snap  # noqa: E402
 
-# The power leaf's taps take the top rows, so that the older tracks, and the macro's
-# pins on them, keep their heights.
-POWER_PORTS = ["pbias", "nbias", "floor"]
-PORTS = ["vin", "vout", "vss", "vref", "fb", "gate", "sense", "en"] + POWER_PORTS
+PORTS = ["vin", "vout", "vss", "vref", "fb", "gate", "sense", "en"]
 GROUP_GAP = 6.0
 CHANNEL_GAP = 3.0
 TRACK_PITCH = 2.0
@@ -40,7 +37,7 @@ def draw_into(layout):
         height = max(height, box.height())
 
     # one Metal4 track a net in the channel above the groups
-    nets = sorted(pads, key=lambda net: (net in POWER_PORTS, net not in PORTS, net))
+    nets = sorted(pads, key=lambda net: (net not in PORTS, net))
     tracks = {net: height + CHANNEL_GAP + index * TRACK_PITCH for index, net in enumerate(nets)}
     landings = {}
     for net in nets:

@@ -3,10 +3,8 @@
 import os
 import sys
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path[:0] = [HERE, os.path.join(os.path.dirname(HERE), "circuit")]
-from make_divider import READY_LOW_BIT, READY_TREES, ready_taps  # noqa: E402
-from parts import Mos, Sheet, db, new_layout, snap  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from parts import Mos, Sheet, new_layout, snap  # noqa: E402
 
 CELL = "jerboa_divider"
 BITS = 5
@@ -62,23 +60,6 @@ WELL_TIE = (10.3, 10.7)
 TRIM_Y = 13.0
 TRIM_PITCH = 2.5
 LANDING_TRIM = (1.2, 0.8)
-
-# ready trees, above the array with their leaves under the array's columns
-READY_W = 0.5
-READY_COLUMN = 12
-READY_TIE_GAP = 2.0
-READY_LANDING = (2.0, 0.6)
-OUTPUT_STEP = 1.2
-
-# A node's via stack sits this far beside the fb riser on its tap, or beside a
-# stub from a lower node, so that Metal2 to Metal5 keep their spacing.
-STACK_SHIFT = 0.6
-STUB_SPACE = 0.6
-TRACK_START = 0.7
-TRACK_PITCH = 0.6
-TRACK_GAP = 0.8
-FEED_X = 25.4
-FEED_PITCH = 0.6
 
 # floorplan
 X0 = 29.0
@@ -422,207 +403,6 @@ class Divider:
         s.rect("metal1", ground_x - 0.2, LANDING_Y - 0.2, ground_x + 0.2, GROUND_TIE[0] + 0.1)
         s.via(ground_x, LANDING_Y, 1, 5, 2, 1)
 
-    def string_point(self, node):
-        """Point on the Metal1 link that makes string node node, in the tap row or the array"""
-        if TAP_BOTTOM <= node <= TAP_TOP:
-            return self.taps[node]
-        order = string_order(self.path)
-        position, after = order[node], order[node + 1]
-        if position < 0 or after != position + 1:
-            raise SystemExit(f"divider: s{node} is not inside the upper part of the array")
-        row, column, side = self.path[position - 1]
-        next_row, next_column, _ = self.path[after - 1]
-        if next_row != row:
-            raise SystemExit(f"divider: s{node} sits on a turn between rows")
-        return column_x(min(column, next_column)) + 1.7, head_y(self.row_y[row], side)
-
-    def ready_rows(self):
-        """Bottom of every ready level's devices, the last level lowest"""
-        levels = BITS - READY_LOW_BIT
-        bottoms = [0.0] * levels
-        self.ready_tie_y = self.row_y[ROWS] + READY_TIE_GAP
-        bottoms[levels - 1] = self.ready_tie_y + TIE + 1.2
-        for level in range(levels - 2, -1, -1):
-            bottoms[level] = bottoms[level + 1] + READY_W + LEVEL_GAP
-        return bottoms
-
-    def draw_ready_trees(self):
-        print("divider: ready trees above the array")
-        s = self.sheet
-        levels = BITS - READY_LOW_BIT
-        leaves = 1 << levels
-        bottoms = self.ready_rows()
-        self.ready_lines = {}
-        self.ready_leaves = []
-        self.ready_outputs = {}
-        devices = []
-
-        # place each tree like the fb tree, code 0's leaf on the right, the rise tree leftmost
-        for number, (port, _, fraction) in enumerate(READY_TREES):
-            first = READY_COLUMN + number * leaves
-            sources = [[column_x(first + leaves - 1 - index) + 2.3 for index in range(leaves)]]
-            for level in range(1, levels):
-                below = sources[-1]
-                sources.append([(below[2 * j] + below[2 * j + 1]) / 2 + DRAIN_OFFSET - SOURCE_OFFSET + RISER
-                                for j in range(len(below) // 2)])
-            tree = [[Mos(s, "nhv", READY_W, SWITCH_L, 1, x - SOURCE_OFFSET, bottoms[level], gate="top") for x in row]
-                    for level, row in enumerate(sources)]
-            devices += [device for row in tree for device in row]
-
-            # join the gates to the select lines above and over each level
-            for level, row in enumerate(tree):
-                bit = level + READY_LOW_BIT
-                top = bottoms[level] + READY_W
-                self.ready_lines[f"sel{bit}_n"] = top + UPPER_LINE
-                self.ready_lines[f"sel{bit}"] = top + LOWER_LINE
-                for index, device in enumerate(row):
-                    gate_x = device.x + GATE_OFFSET
-                    line = self.ready_lines[f"sel{bit}" if index & 1 else f"sel{bit}_n"]
-                    s.via(gate_x, device.gate_y, 1, 3)
-                    s.wire(3, [(gate_x, device.gate_y), (gate_x, line)], WIRE)
-
-            # bring each inner source up to its node bar and note the leaves
-            for level, row in enumerate(tree):
-                for index, device in enumerate(row):
-                    source_x = device.x + SOURCE_OFFSET
-                    middle = device.bottom + READY_W / 2
-                    s.via(source_x, middle, 1, 2)
-                    if level == 0:
-                        self.ready_leaves.append((source_x, middle, ready_taps(fraction)[index]))
-                        continue
-                    riser_top = bottoms[level - 1] - NODE_BAR
-                    s.wire(2, [(source_x, middle), (source_x - RISER, middle), (source_x - RISER, riser_top)], WIRE)
-
-            # drop each drain pair onto its node bar, the last one the tree's output
-            for level, row in enumerate(tree):
-                bar_y = bottoms[level] - NODE_BAR
-                for j in range(0, len(row), 2):
-                    drains = [row[j].x + DRAIN_OFFSET, row[j + 1].x + DRAIN_OFFSET]
-                    for device, x in zip(row[j:j + 2], drains):
-                        middle = device.bottom + READY_W / 2
-                        s.via(x, middle, 1, 2)
-                        s.wire(2, [(x, middle), (x, bar_y)], WIRE)
-                    s.wire(2, [(min(drains), bar_y), (max(drains), bar_y)], WIRE)
-            last = tree[-1]
-            self.ready_outputs[port] = ((last[0].x + last[1].x) / 2 + DRAIN_OFFSET, bottoms[-1] - NODE_BAR)
-
-        # cover both trees with thick oxide and tie the substrate below them
-        left = min(device.bbox.left for device in devices) - OXIDE_MARGIN
-        right = max(device.bbox.right for device in devices) + OXIDE_MARGIN
-        s.rect("tgo", left, bottoms[-1] - 0.52 - 0.2, right, bottoms[0] + READY_W + 0.7 + 0.5)
-        tie_low = self.ready_tie_y
-        self.tie(left - 0.3, tie_low, self.right_tie + 0.2, tie_low + TIE)
-        self.tie(self.right_tie - 0.2, self.row_y[ROWS] + TOP_HEAD[1], self.right_tie + 0.2, tie_low)
-        self.ready_right = right
-
-    def stub_points(self, nodes):
-        """Via stack point of each tapped node, from the tap row up, each clear of the stubs below it"""
-        points = {}
-        for node in sorted(nodes, key=lambda node: (self.string_point(node)[1] if node > TAP_TOP else 0.0, node)):
-            x, y = self.string_point(node)
-            if node == TAP_TOP:
-                choices = [x]
-            elif node > TAP_TOP:
-                choices = [x, x + STACK_SHIFT, x - STACK_SHIFT]
-            else:
-                choices = [x + STACK_SHIFT]
-            for choice in choices:
-                if all(abs(choice - other) >= STUB_SPACE - 1e-6 for other, _ in points.values()):
-                    points[node] = (choice, y)
-                    break
-            else:
-                raise SystemExit(f"divider: no room for the stub of s{node}")
-        return points
-
-    def draw_ready_taps(self):
-        print("divider: ready taps from the string")
-        s = self.sheet
-        points = self.stub_points({node for _, _, node in self.ready_leaves})
-
-        # give each node a Metal4 track to its leaves, packing the tracks into rows
-        spans = {node: [x] for node, (x, _) in points.items()}
-        for source_x, _, node in self.ready_leaves:
-            spans[node].append(source_x - RISER)
-        rows = []
-        track_y = {}
-        for node in sorted(spans, key=lambda node: (min(spans[node]), node)):
-            low, high = min(spans[node]), max(spans[node])
-            for index, right in enumerate(rows):
-                if low >= right + TRACK_GAP:
-                    break
-            else:
-                index = len(rows)
-                rows.append(None)
-            rows[index] = high
-            track_y[node] = self.ready_lines[f"sel{READY_LOW_BIT}_n"] + TRACK_START + index * TRACK_PITCH
-        print(f"divider: {len(spans)} tapped nodes on {len(rows)} track rows")
-        self.track_floor = self.ready_lines[f"sel{READY_LOW_BIT}_n"] + TRACK_START
-
-        # climb from each node on Metal5 to its track
-        for node, (x, y) in points.items():
-            s.via(x, y, 3 if node == TAP_TOP else 1, 5)
-            s.wire(5, [(x, y), (x, track_y[node])], WIRE)
-            s.via(x, track_y[node], 4, 5)
-            s.wire(4, [(min(spans[node]), track_y[node]), (max(spans[node]), track_y[node])], WIRE)
-
-        # raise every leaf's source to its node's track
-        for source_x, middle, node in self.ready_leaves:
-            riser_x = source_x - RISER
-            s.wire(2, [(source_x, middle), (riser_x, middle), (riser_x, track_y[node])], WIRE)
-            s.via(riser_x, track_y[node], 2, 4)
-
-    def draw_ready_feeds(self):
-        print("divider: select lines up to the ready trees")
-        s = self.sheet
-
-        # carry each select line up the left side, beside the array, and across the trees
-        for index, net in enumerate(sorted(self.ready_lines)):
-            x = FEED_X + index * FEED_PITCH
-            low, high = self.lines[net], self.ready_lines[net]
-            s.via(x, low, 2, 3)
-            s.wire(2, [(x, low), (x, high)], WIRE)
-            s.via(x, high, 2, 3)
-            s.wire(3, [(x, high), (self.ready_right + 0.5, high)], WIRE)
-
-    def shield(self, metal, x1, y1, x2, y2, clearance=0.6, notch=0.2):
-        """Ground sheet on metal over a box, cut back from every other shape on that metal"""
-        index = self.sheet.layer(metal)
-        scale = 1 / self.sheet.layout.dbu
-        sheet = db.Region(db.Box(round(x1 * scale), round(y1 * scale), round(x2 * scale), round(y2 * scale)))
-        sheet -= db.Region(self.sheet.cell.begin_shapes_rec(index)).merged().sized(round(clearance * scale))
-
-        # drop the slivers left between cuts
-        sheet = sheet.sized(-round(notch * scale)).sized(round(notch * scale)) & sheet
-        self.sheet.cell.shapes(index).insert(sheet.merged())
-
-    def draw_shields(self):
-        print("divider: ground sheets over the array and the ready trees")
-        s = self.sheet
-        low = self.tap_row_y + BOTTOM_HEAD[0] - 0.3
-        high = self.row_y[ROWS] + TOP_HEAD[1] - 0.2
-        levels = [low + 1.0, (low + high) / 2, high - 1.0]
-
-        # Put ground Metal4 under the tap risers, over the array and the ready trees up to the
-        # tracks. Each riser then couples to vss rather than to every string node and select
-        # line it passes, which kept the simulator's matrix dense.
-        self.shield("metal4", X0, low, self.vss_x + 0.19, self.track_floor)
-        for y in levels:
-            s.via(self.vss_x, y, 3, 4)
-
-        # ground Metal2 over the array
-        self.shield("metal2", X0 - 1.6, low, self.right_tie + 0.2, self.ready_tie_y - 0.2)
-        for y in levels:
-            s.via(self.right_tie, y, 1, 2)
-
-        # ground Metal1 between the rows, joined to the side strips
-        left, right = X0 - 1.2, self.right_tie - 0.2
-        for row in range(ROWS):
-            gap_low = self.row_y[row] + TOP_HEAD[1] + 0.25
-            gap_high = self.row_y[row + 1] + BOTTOM_HEAD[0] - 0.25
-            self.shield("metal1", left, gap_low, right, gap_high, clearance=0.3, notch=0.1)
-            s.rect("metal1", left - 0.1, gap_low, left + 0.5, gap_high)
-            s.rect("metal1", right - 0.5, gap_low, right + 0.1, gap_high)
-
     def draw_landings(self):
         print("divider: landings")
         s = self.sheet
@@ -667,16 +447,6 @@ class Divider:
             gate_x, gate_y = self.trim_stacks[bit]
             s.wire(4, [(width, y), (gate_x, y), (gate_x, gate_y)], WIRE)
             box(f"trim{bit}", "metal4", 0.0, y - height / 2, width, y + height / 2)
-
-        # run the ready taps out to the right edge, each output left of the last a step lower
-        edge = self.vss_x + 0.8
-        width, height = READY_LANDING
-        outputs = sorted(self.ready_outputs.items(), key=lambda item: -item[1][0])
-        for step, (net, (x, y)) in enumerate(outputs):
-            low = y - step * OUTPUT_STEP
-            s.via(x, y, 2, 4)
-            s.wire(4, [(x, y), (x, low), (edge - width, low)], WIRE)
-            box(net, "metal4", edge - width, low - height / 2, edge, low + height / 2)
         return landings
 
     def draw(self):
@@ -684,12 +454,8 @@ class Divider:
         self.draw_tree()
         self.draw_buffers()
         self.draw_ties()
-        self.draw_ready_trees()
-        self.draw_ready_taps()
-        self.draw_ready_feeds()
         self.centroids()
         landings = self.draw_landings()
-        self.draw_shields()
         box = self.sheet.cell.dbbox()
         print(f"divider: {CELL} {box.width():.2f} um by {box.height():.2f} um")
         return self.sheet.cell, landings

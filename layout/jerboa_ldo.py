@@ -7,23 +7,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import jerboa_core  # noqa: E402
 import jerboa_divider  # noqa: E402
 import jerboa_pass  # noqa: E402
-import jerboa_power  # noqa: E402
 from parts import Sheet, new_layout, snap  # noqa: E402
 
 TRIMS = ["trim4", "trim3", "trim2", "trim1", "trim0"]
 
-# floorplan: core at the bottom, divider, power leaf and pass group above it
+# floorplan: core at the bottom, divider and pass group above it
 LEFT_MARGIN = 6.0
 LOWER_BAND = 8.0
 CELL_GAP = 20.0
-POWER_GAP = 6.0
 TOP_BAND = 14.0
-
-# power leaf nets on the core's tracks, and rows of the band below the cells
-POWER_DROPS = ["vin", "vss", "vout", "vref", "en", "gate", "pbias", "nbias", "floor"]
-READY_ROW = 1.5
-TAP_ROWS = {"tap_rise": 5.8, "tap_fall": 6.8}
-TAP_LANES = {"tap_rise": 0.8, "tap_fall": 0.9}
 
 # wires
 SIGNAL_WIDTH = 1.0
@@ -101,18 +93,16 @@ def draw_into(layout):
     macro = Macro(layout)
     top = macro.top
 
-    # draw the four groups
+    # draw the three groups
     print("layout: drawing the core")
     core, core_ports = macro.place(jerboa_core)
     print("layout: drawing the divider")
     divider, divider_ports = macro.place(jerboa_divider)
-    print("layout: drawing the power leaf")
-    power, power_ports = macro.place(jerboa_power)
     print("layout: drawing the pass group")
     pass_cell, pass_ports = macro.place(jerboa_pass)
 
-    # place the core at the origin, the divider, the power leaf and the pass group above it
-    core_box, divider_box, power_box, pass_box = core.dbbox(), divider.dbbox(), power.dbbox(), pass_cell.dbbox()
+    # place the core at the origin, the divider and the pass group above it
+    core_box, divider_box, pass_box = core.dbbox(), divider.dbbox(), pass_cell.dbbox()
     core_dx, core_dy = -core_box.left, -core_box.bottom
     top.place(core, core_dx, core_dy)
     core_top = core_box.height()
@@ -120,19 +110,15 @@ def draw_into(layout):
     divider_dx, divider_dy = snap(LEFT_MARGIN - divider_box.left), snap(row_y - divider_box.bottom)
     top.place(divider, divider_dx, divider_dy)
     divider_right = LEFT_MARGIN + divider_box.width()
-    power_left = snap(divider_right + CELL_GAP)
-    power_dx, power_dy = snap(power_left - power_box.left), snap(row_y - power_box.bottom)
-    top.place(power, power_dx, power_dy)
-    pass_left = max(power_left + power_box.width() + POWER_GAP, core_box.width() - pass_box.width())
+    pass_left = max(divider_right + CELL_GAP, core_box.width() - pass_box.width())
     pass_dx, pass_dy = snap(pass_left - pass_box.left), snap(row_y - pass_box.bottom)
     top.place(pass_cell, pass_dx, pass_dy)
-    cells_top = row_y + max(divider_box.height(), power_box.height(), pass_box.height())
+    cells_top = row_y + max(divider_box.height(), pass_box.height())
     macro_top = snap(cells_top + TOP_BAND)
     macro_right = snap(max(core_box.width(), pass_left + pass_box.width()))
 
     macro.tracks = {net: moved(landing, core_dx, core_dy) for net, landing in core_ports.items()}
     divider_at = {net: moved(landing, divider_dx, divider_dy) for net, landing in divider_ports.items()}
-    power_at = {net: moved(landing, power_dx, power_dy) for net, landing in power_ports.items()}
     pass_at = {net: moved(landing, pass_dx, pass_dy) for net, landing in pass_ports.items()}
 
     # drop the groups' signals onto the core's tracks
@@ -140,27 +126,6 @@ def draw_into(layout):
                          (pass_at["vout_sense"], "vout"), (pass_at["vss"], "vss"),
                          (divider_at["fb"], "fb"), (divider_at["vin"], "vin")]:
         macro.drop(landing, net)
-    for net in POWER_DROPS:
-        macro.drop(power_at[net], net)
-
-    # Carry the divider's ready taps from its right edge down beside it, along the band below
-    # the cells and up into the power leaf's landings. Every turn changes layer, so each tap
-    # crosses the other, the vss lanes and the drops only on another metal.
-    for net, row in TAP_ROWS.items():
-        metal, x1, y1, x2, y2 = divider_at[net]
-        if metal != "metal4":
-            raise SystemExit(f"layout: the divider's {net} landing is not Metal4")
-        lane = snap(divider_right + CELL_GAP * TAP_LANES[net])
-        start_y = snap((y1 + y2) / 2)
-        band = snap(core_top + row)
-        end_x = centre_x(power_at[net])
-        top.wire(4, [(x2 - 0.5, start_y), (lane, start_y)], TRACK_WIDTH)
-        top.via(lane, start_y, 4, 5, 1, 2)
-        top.wire(5, [(lane, start_y), (lane, band)], SIGNAL_WIDTH)
-        top.via(lane, band, 4, 5, 2, 1)
-        top.wire(4, [(lane, band), (end_x, band)], TRACK_WIDTH)
-        top.via(end_x, band, 4, 5, 2, 1)
-        top.wire(5, [(end_x, band), (end_x, power_at[net][2] + 0.5)], SIGNAL_WIDTH)
 
     # carry vin and vout up to the top edge on TopMetal1
     for net, name in (("vin_feed", "vin"), ("vout", "vout")):
@@ -207,14 +172,6 @@ def draw_into(layout):
         macro.extend_track(net, 0.5)
         _, _, y1, _, y2 = macro.tracks[net]
         macro.pin("metal4", 0.0, y1, PIN_LENGTH, y2, net)
-
-    # bring ready out to the left edge along the band below the cells
-    ready_x = centre_x(power_at["ready"])
-    ready_y = snap(core_top + READY_ROW)
-    top.wire(5, [(ready_x, power_at["ready"][2] + 0.5), (ready_x, ready_y)], SIGNAL_WIDTH)
-    top.via(ready_x, ready_y, 4, 5, 2, 1)
-    top.rect("metal4", 0.0, ready_y - TRACK_WIDTH / 2, ready_x, ready_y + TRACK_WIDTH / 2)
-    macro.pin("metal4", 0.0, ready_y - TRACK_WIDTH / 2, PIN_LENGTH, ready_y + TRACK_WIDTH / 2, "ready")
 
     # bring the trim inputs out to the left edge
     for net in TRIMS:

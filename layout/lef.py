@@ -20,7 +20,6 @@ LABEL_DATATYPE = 25
 # pin kinds by name: direction, use
 SUPPLIES = {"vin": ("INOUT", "POWER"), "vout": ("OUTPUT", "POWER"), "vss": ("INOUT", "GROUND")}
 ANALOG = {"vref": ("INPUT", "ANALOG")}
-OUTPUTS = {"ready": ("OUTPUT", "SIGNAL")}
 SIGNAL = ("INPUT", "SIGNAL")
 
 
@@ -108,7 +107,7 @@ def write(path, top_name, out):
         f"  SIZE {microns(box.width(), dbu)} BY {microns(box.height(), dbu)} ;",
     ]
     for name in sorted({pin for pin, _, _ in pins}):
-        direction, use = SUPPLIES.get(name) or ANALOG.get(name) or OUTPUTS.get(name) or SIGNAL
+        direction, use = SUPPLIES.get(name) or ANALOG.get(name) or SIGNAL
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         lines.append("    PORT")
         for pin, level, rect in sorted(pins, key=lambda item: (item[1], item[2].left, item[2].bottom)):

@@ -20,14 +20,6 @@ module jerboa_ldo #(
     parameter real VGS_PASS = `JERBOA_VGS_PASS,  // pass VGS at the trim load
     parameter real G_PASS = `JERBOA_G_PASS,      // pass current per volt of VGS, 4.5 to 20 mA
     parameter real ILIM = `JERBOA_ILIM,          // current limit
-    parameter real RAMP_SLOPE = `JERBOA_RAMP_SLOPE,        // soft-start slope of the output, V/s
-    parameter real RAMP_DELAY = `JERBOA_RAMP_DELAY,        // from the ramp's release to the output's rise, s
-    parameter real RAMP_HEADROOM = `JERBOA_RAMP_HEADROOM,  // the ramp's end below vin, where the soft start ends
-    parameter real VREF_FLOOR = `JERBOA_VREF_FLOOR,        // vref below this holds the ramp at zero
-    parameter real READY_RISE = `JERBOA_READY_RISE,        // ready's rising threshold over the regulated output
-    parameter real READY_FALL = `JERBOA_READY_FALL,        // ready's falling threshold over the regulated output
-    parameter real R_OFF = `JERBOA_R_OFF,                  // discharge while en is low, Ohm
-    parameter real VIN_ON = `JERBOA_VIN_ON,                // supply that runs the enable, floor and ramp
     parameter real RDIV = 83.0e3,                // string of 332 units of 250 Ohm, design value
     parameter real COUT = 0.47e-6,               // the application's output capacitor
     parameter real DT_NS = 10.0
@@ -41,8 +33,7 @@ module jerboa_ldo #(
     input logic trim1,
     input logic trim0,
     input real iout,  // load current that the chip draws from vout (not a pin of the macro)
-    output real vout,
-    output logic ready  // 1 for high at the vin level
+    output real vout
 );
 
   // code 16 taps 249 of the string's 332 units
@@ -55,20 +46,14 @@ module jerboa_ldo #(
   // (G_OUT + 1/RDIV) / COUT, as measured; the load regulation is then
   // 1 / ((1 + T0) (G_OUT + 1/RDIV)), with G_PASS free to carry the full load.
   localparam real K_GATE = T0 * (G_OUT + 1.0 / RDIV) / G_PASS;
-  // The soft start's gain is half the largest that the output's update keeps stable, so the
-  // output trails the ramp by well under a millivolt.
-  localparam real G_SOFT = 0.5 * COUT / DT;
-  localparam real RAMP_RESET = -RAMP_SLOPE * RAMP_DELAY;
-  localparam real RAMP_STEP = RAMP_SLOPE * DT;
 
   // A part's own offset and step. They start at the parameters; a bench that draws parts sets
   // them before it starts the routine on each part.
   real offset, step;
 
   real v_state, x_first, x_gate;
-  real v_law, v_set, v_ready, error, i_pass, i_soft, ramp;
+  real v_set, error, i_pass;
   integer code;
-  logic powered, running, started, window;
 
   function automatic real clamp(input real x, input real low, input real high);
     clamp = x < low ? low : (x > high ? high : x);
@@ -83,31 +68,15 @@ module jerboa_ldo #(
     x_first = 0.0;
     x_gate = 0.0;
     i_pass = 0.0;
-    i_soft = 0.0;
-    ramp = RAMP_RESET;
-    started = 1'b0;
-    window = 1'b0;
   end
 
   always #(DT_NS) begin
     // divider law, linear in 1/VOUT
     code = {trim4, trim3, trim2, trim1, trim0};
-    v_law = vref * (1.0 + offset) / (BETA_MID - step * (code - 16));
-    v_set = v_law + LINE * (vin - VIN_SET);
+    v_set = vref * (1.0 + offset) / (BETA_MID - step * (code - 16)) + LINE * (vin - VIN_SET);
     error = v_set - v_state;
 
-    // Ready's taps share the string but not the loop's offset, so its thresholds follow the
-    // code at the parameter OFFSET whatever offset a drawn part has.
-    v_ready = vref * (1.0 + OFFSET) / (BETA_MID - step * (code - 16));
-
-    // soft-start ramp, reset unless enabled and powered with vref above its floor
-    powered = vin >= VIN_ON;
-    running = known && en && powered && vref >= VREF_FLOOR;
-    if (!running) ramp = RAMP_RESET;
-    else ramp = ramp + RAMP_STEP < vin ? ramp + RAMP_STEP : vin;
-    started = running && ramp >= vin - RAMP_HEADROOM;
-
-    if (running) begin
+    if (known && en) begin
       // first stage and gate, VGS between zero and vin - vout
       x_first = x_first + A_FIRST * (K_GATE * error - x_first);
       x_gate = x_gate + A_GATE * (x_first - x_gate);
@@ -116,12 +85,6 @@ module jerboa_ldo #(
 
       // pass device linearised at the trim point, held by the current limit
       i_pass = clamp(I_TRIM + v_set / RDIV + G_PASS * x_gate + G_OUT * error, 0.0, ILIM);
-
-      // hold the output at the ramp until the soft start ends
-      if (!started) begin
-        i_soft = G_SOFT * (ramp - v_state);
-        if (i_pass > i_soft) i_pass = i_soft > 0.0 ? i_soft : 0.0;
-      end
     end else begin
       // amplifier and pass device off
       x_first = -VGS_PASS;
@@ -129,18 +92,11 @@ module jerboa_ldo #(
       i_pass = 0.0;
     end
 
-    // output node, discharged while en is low
-    v_state = v_state + DT / COUT * (i_pass - iout - v_state / RDIV
-                                     - (known && !en && powered ? v_state / R_OFF : 0.0));
+    // output node
+    v_state = v_state + DT / COUT * (i_pass - iout - v_state / RDIV);
     if (v_state < 0.0) v_state = 0.0;
-
-    // window comparator with hysteresis, clamped low while disabled or unpowered
-    if (!(known && en && powered)) window = 1'b0;
-    else if (window) window = v_state >= READY_FALL * v_ready;
-    else window = v_state >= READY_RISE * v_ready;
   end
 
   assign vout = known ? v_state : 0.0 / 0.0;
-  assign ready = known ? (window && started) : 1'bx;
 
 endmodule

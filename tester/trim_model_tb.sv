@@ -12,9 +12,9 @@
 //
 // Each part starts from the same state whatever came before it, so a range gives the same
 // lines as the same parts inside a longer run: en is held low for OFF_NS until the output
-// has run down to 0 V, then the part wakes at code 8, which the bench holds on the trim pins,
-// and once ready rises the routine starts and applies the same code 8. Every edge of the bench
-// falls half a model step after a model step, so no edge races the model.
+// has run down to 0 V, then the routine starts and applies code 8, and en rises one model step
+// later, so that the model's held-off state is set by code 8 and this part alone. Every edge of
+// the bench falls half a model step after a model step, so no edge races the model.
 
 module trim_model_tb;
   parameter real VIN = 3.3;
@@ -23,12 +23,11 @@ module trim_model_tb;
   parameter real OFF_NS = 160.0e3;
   parameter real POLL_NS = 1.0e3;
   parameter int POLL_LIMIT = 1000;
-  parameter int WAKE_POLL_LIMIT = 600;
 
   real vin, vref, iout, vout;
-  logic en, start, ready, waking;
+  logic en, start;
   logic comp;
-  logic [4:0] trim, pins;
+  logic [4:0] trim;
   logic [15:0] dac;
   logic done, miss;
   logic [4:0] code;
@@ -40,16 +39,13 @@ module trim_model_tb;
 
   jerboa_ldo dut (
       .vin(vin), .vref(vref), .en(en),
-      .trim4(pins[4]), .trim3(pins[3]), .trim2(pins[2]), .trim1(pins[1]), .trim0(pins[0]),
-      .iout(iout), .vout(vout), .ready(ready)
+      .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
+      .iout(iout), .vout(vout)
   );
 
   trim_routine routine (
       .start(start), .comp(comp), .trim(trim), .dac(dac), .done(done), .miss(miss), .code(code)
   );
-
-  // hold code 8 on the trim pins while the part wakes
-  assign pins = waking ? 5'd8 : trim;
 
   // the voltmeter's comparator
   assign comp = vout > routine.DAC_FULL_V * dac / ((2.0 ** routine.DAC_BITS) - 1.0);
@@ -79,7 +75,6 @@ module trim_model_tb;
     iout = ILOAD;
     en = 1'b0;
     start = 1'b0;
-    waking = 1'b0;
     #(5.0);
 
     part = first;
@@ -109,22 +104,11 @@ module trim_model_tb;
         $fatal(1);
       end
 
-      // wake the part at code 8, then start once ready rises
+      // start, then power the part
       $display("trim_model_tb: part %0d", part);
-      waking = 1'b1;
-      en = 1'b1;
-      polls = 0;
-      while (ready !== 1'b1 && polls < WAKE_POLL_LIMIT) begin
-        #(POLL_NS);
-        polls = polls + 1;
-      end
-      if (ready !== 1'b1) begin
-        $display("trim_model_tb: error: part %0d not ready after %0d polls", part, WAKE_POLL_LIMIT);
-        $fatal(1);
-      end
       start = 1'b1;
-      waking = 1'b0;
       #(10.0);
+      en = 1'b1;
 
       // wait for done
       polls = 0;

@@ -13,7 +13,6 @@ module trim_routine_tb;
   localparam real RESET_NS = 10.0e3;
   localparam real WATCH_NS = 1.0e3;
   localparam real POLL_NS = 1.0e3;
-  localparam real WAKE_LIMIT_NS = 600.0e3;
   // a part takes about 350 polls
   localparam int POLL_LIMIT = 2000;
   localparam int PARTS = 37;
@@ -29,7 +28,7 @@ module trim_routine_tb;
   };
 
   real vin, vref, iout, vout;
-  logic en, ready, start, comp, done, miss;
+  logic en, start, comp, done, miss;
   logic [4:0] trim, code;
   logic [15:0] dac;
   real lsb_v, exact_code, offset, best_error, chosen_error, error_v, reading_v;
@@ -40,7 +39,7 @@ module trim_routine_tb;
   jerboa_ldo dut (
       .vin(vin), .vref(vref), .en(en),
       .trim4(trim[4]), .trim3(trim[3]), .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
-      .iout(iout), .vout(vout), .ready(ready)
+      .iout(iout), .vout(vout)
   );
 
   trim_routine routine (
@@ -100,18 +99,9 @@ module trim_routine_tb;
     misses = 0;
     lsb_v = routine.DAC_FULL_V / (2.0 ** routine.DAC_BITS - 1.0);
 
-    // hold reset, then power up and wait for ready
+    // hold reset, then power up
     #(RESET_NS);
     en = 1'b1;
-    polls = 0;
-    while (ready !== 1'b1 && polls * POLL_NS < WAKE_LIMIT_NS) begin
-      #(POLL_NS);
-      polls = polls + 1;
-    end
-    if (ready !== 1'b1) begin
-      $display("tester check FAILED: ready did not rise within %.0f us of en", WAKE_LIMIT_NS / 1.0e3);
-      $fatal(1);
-    end
 
     for (p = 0; p < PARTS; p = p + 1) begin
       exact_code = exact_codes[p];

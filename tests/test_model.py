@@ -1,22 +1,11 @@
 """Tests of the model bench's measurement code"""
 
-import math
 import os
 import sys
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import model  # noqa: E402
-
-
-POWER = {"rise_v": 0.951 * model.law_output(16, 0.002, 3e-3), "fall_v": 0.903 * model.law_output(16, 0.002, 3e-3),
-         "floor_v": 0.75, "vin_on": 1.15, "discharge_ohm": 200.0, "slope": 12.4e3, "delay": 12e-6, "headroom": 0.92}
-
-
-def wake_times(final=1.2, slope=12e3, delay=12e-6, headroom=0.9, vdd=3.3, t_en=10.5e-6):
-    start = t_en + delay
-    return {"final": final, "t_en": t_en, "t_low": start + 0.2 * final / slope, "t_high": start + 0.7 * final / slope,
-            "t_within": start + 0.99 * final / slope, "t_ready": start + (vdd - headroom) / slope, "peak": 1.001 * final}
 
 
 def synthetic_loop(t0, f_out, f_first, f_gate):
@@ -106,29 +95,12 @@ class Parameters(unittest.TestCase):
             "short_current": 0.045,
         }
         loop = {"t0": 400.0, "f_out": 3000.0, "f_first": 4e6, "f_gate": 90e6}
-        found = model.parameters_of(char, loop, POWER, 3.3)
+        found = model.parameters_of(char, loop, 3.3)
         self.assertAlmostEqual(found["OFFSET"], 0.002, places=10)
         self.assertAlmostEqual(found["LINE"], 0.0005, places=10)
         self.assertAlmostEqual(found["G_OUT"], 2 * 3.141592653589793 * 3000.0 * 0.47e-6 - 1 / 83e3, places=10)
         self.assertAlmostEqual(found["G_PASS"], 0.0155 / 0.2, places=10)
         self.assertAlmostEqual(found["ILIM"], 0.045)
-        self.assertAlmostEqual(found["READY_RISE"], 0.951, places=10)
-        self.assertAlmostEqual(found["READY_FALL"], 0.903, places=10)
-        self.assertAlmostEqual(found["R_OFF"], 1 / (1 / 200.0 - 1 / 83e3), places=6)
-        self.assertAlmostEqual(found["RAMP_SLOPE"], 12.4e3)
-        self.assertAlmostEqual(found["VREF_FLOOR"], 0.75)
-
-    def test_swapped_thresholds_fail(self):
-        char = {
-            "v_first": model.law_output(8, 0.002, 3e-3), "v_second": model.law_output(24, 0.002, 3e-3),
-            "v_low_supply": 1.2, "v_high_supply": 1.2, "vgs_pass": 1.0, "vgs_full": 1.2, "short_current": 0.045,
-        }
-        loop = {"t0": 400.0, "f_out": 3000.0, "f_first": 4e6, "f_gate": 90e6}
-        swapped = dict(POWER, rise_v=POWER["fall_v"], fall_v=POWER["rise_v"])
-        with self.assertRaises(model.ModelError):
-            model.parameters_of(char, loop, swapped, 3.3)
-        with self.assertRaises(model.ModelError):
-            model.parameters_of(char, loop, dict(POWER, discharge_ohm=-200.0), 3.3)
 
     def test_falling_pass_vgs_fails(self):
         char = {
@@ -136,59 +108,7 @@ class Parameters(unittest.TestCase):
             "vgs_pass": 1.0, "vgs_full": 0.9, "short_current": 0.045,
         }
         with self.assertRaises(model.ModelError):
-            model.parameters_of(char, {"t0": 400.0, "f_out": 3000.0, "f_first": 4e6, "f_gate": 90e6}, POWER, 3.3)
-
-
-class Discharge(unittest.TestCase):
-    def test_resistor(self):
-        seconds, ohms = model.discharge_fit(model.DISCHARGE_LEVELS, [v / 200.0 for v in model.DISCHARGE_LEVELS], 1e-6)
-        self.assertAlmostEqual(ohms, 200.0, places=9)
-        self.assertAlmostEqual(seconds, 200.0 * 1e-6 * math.log(1.2 / 0.05), places=12)
-
-    def test_constant_current(self):
-        seconds, _ = model.discharge_fit(model.DISCHARGE_LEVELS, [4e-3] * len(model.DISCHARGE_LEVELS), 1e-6)
-        self.assertAlmostEqual(seconds, 1e-6 * (1.2 - 0.05) / 4e-3, delta=0.01 * 1e-6 * (1.2 - 0.05) / 4e-3)
-
-    def test_current_into_the_output_fails(self):
-        with self.assertRaises(model.ModelError):
-            model.discharge_fit(model.DISCHARGE_LEVELS, [-v / 200.0 for v in model.DISCHARGE_LEVELS], 1e-6)
-
-    def test_bad_levels_fail(self):
-        with self.assertRaises(model.ModelError):
-            model.discharge_fit([0.1, 0.05], [1e-3, 5e-4], 1e-6)
-        with self.assertRaises(model.ModelError):
-            model.discharge_fit([0.05, 0.1], [1e-3], 1e-6)
-        with self.assertRaises(model.ModelError):
-            model.discharge_fit([0.05, 0.1], [1e-3, float("nan")], 1e-6)
-
-
-class Wake(unittest.TestCase):
-    def test_known_wake(self):
-        found = model.wake_figures(wake_times(), 3.3)
-        self.assertAlmostEqual(found["slope"], 12e3, delta=1e-6)
-        self.assertAlmostEqual(found["delay"], 12e-6, delta=1e-12)
-        self.assertAlmostEqual(found["headroom"], 0.9, delta=1e-9)
-        self.assertAlmostEqual(found["wake_s"], 12e-6 + 0.99 * 1.2 / 12e3, delta=1e-12)
-        self.assertAlmostEqual(found["ready_s"], 12e-6 + 2.4 / 12e3, delta=1e-12)
-        self.assertAlmostEqual(found["overshoot"], 0.001, delta=1e-12)
-
-    def test_times_out_of_order_fail(self):
-        times = wake_times()
-        times["t_low"], times["t_high"] = times["t_high"], times["t_low"]
-        with self.assertRaises(model.ModelError):
-            model.wake_figures(times, 3.3)
-
-    def test_early_ready_fails(self):
-        times = wake_times()
-        times["t_ready"] = times["t_within"] - 1e-6
-        with self.assertRaises(model.ModelError):
-            model.wake_figures(times, 3.3)
-
-    def test_missing_time_fails(self):
-        times = wake_times()
-        del times["t_ready"]
-        with self.assertRaises(model.ModelError):
-            model.wake_figures(times, 3.3)
+            model.parameters_of(char, {"t0": 400.0, "f_out": 3000.0, "f_first": 4e6, "f_gate": 90e6}, 3.3)
 
 
 class Comparison(unittest.TestCase):
@@ -248,24 +168,6 @@ class Logs(unittest.TestCase):
     def test_garbled_value_fails(self):
         with self.assertRaises(model.ModelError):
             model.parse_values("m_v_first = 1.2.3\n", ["v_first"])
-
-    def test_model_figures(self):
-        text = "\n".join(f"model_figure {name} {number + 0.5}" for number, name in enumerate(model.POWER_FIGURES))
-        found = model.model_figures("VCD info\n" + text)
-        self.assertAlmostEqual(found["wake_us"], 0.5)
-        self.assertAlmostEqual(found["short_ready_us"], len(model.POWER_FIGURES) - 0.5)
-
-    def test_missing_figure_fails(self):
-        text = "\n".join(f"model_figure {name} 1.0" for name in model.POWER_FIGURES[1:])
-        with self.assertRaises(model.ModelError):
-            model.model_figures(text)
-
-    def test_garbled_figure_fails(self):
-        for extra in ("model_figure wake_us x", "model_figure wake_us", "model_figure nonsense 1.0",
-                      "model_figure wake_us nan"):
-            text = "\n".join(f"model_figure {name} 1.0" for name in model.POWER_FIGURES[1:]) + "\n" + extra
-            with self.assertRaises(model.ModelError):
-                model.model_figures(text)
 
 
 if __name__ == "__main__":

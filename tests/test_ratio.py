@@ -15,7 +15,7 @@ CODE = ("16*u(v(trim4,vss)-v(vin,vss)/2) + 8*u(v(trim3,vss)-v(vin,vss)/2) + 4*u(
         " + 2*u(v(trim1,vss)-v(vin,vss)/2) + u(v(trim0,vss)-v(vin,vss)/2)")
 
 
-def stand_in(slips, ports="vout vss fb vin trim4 trim3 trim2 trim1 trim0 tap_rise tap_fall"):
+def stand_in(slips, ports="vout vss fb vin trim4 trim3 trim2 trim1 trim0"):
     """Ideal divider whose tap at each code in slips is moved by that many units"""
     units = "265 - code" + "".join(f" + ({units})*(abs(code - {code}) < 0.5)" for code, units in slips.items())
     return "\n".join([

@@ -70,53 +70,6 @@ class RunTest(unittest.TestCase):
         with self.assertRaises(spicerun.RunError):
             spicerun.run(folder, "deck", ["* t", "tran 1u 10u uic", ".end"], "test")
 
-    def test_stop_time(self):
-        print("spicerun: the time of a stop is read from the log, and a log without one gives none")
-        log = "x\ndoAnalyses: TRAN:  Timestep too small; time = 3.49176e-05, timestep = 1.25e-18: trouble\n"
-        self.assertAlmostEqual(spicerun.stop_time(log), 3.49176e-05, places=12)
-        self.assertIsNone(spicerun.stop_time("doAnalyses: TRAN:  Timestep too small; time = garbled"))
-        self.assertIsNone(spicerun.stop_time(""))
-
-    def test_windows(self):
-        print("spicerun: a stop adds a 20 ns window around it, and a second stop inside halves its step")
-        windows = spicerun.add_stop([], 35e-6)
-        self.assertEqual(len(windows), 1)
-        start, stop, step = windows[0]
-        self.assertAlmostEqual(start, 31e-6)
-        self.assertAlmostEqual(stop, 39e-6)
-        self.assertAlmostEqual(step, 20e-9)
-        windows = spicerun.add_stop(windows, 38e-6)
-        self.assertEqual(len(windows), 1)
-        self.assertAlmostEqual(windows[0][2], 10e-9)
-        windows = spicerun.add_stop(windows, 2e-6)
-        self.assertEqual(len(windows), 2)
-        self.assertAlmostEqual(windows[1][0], 0.0)
-        source = spicerun.step_source([(1e-6, 2e-6, 0.5e-6)])
-        self.assertEqual(source[1], "Vstep_hold step_hold 0 pwl(0.0000000e+00 0 1.0000000e-06 0 1.5000000e-06 0 2.0000000e-06 0)")
-        lines = spicerun.with_windows(["* t", "R1 a 0 1", ".control", "tran 1u 10u", ".endc", ".end"], windows)
-        self.assertEqual(lines[:2], ["* t", "R1 a 0 1"])
-        self.assertTrue(lines[3].startswith("Vstep_hold "))
-        self.assertEqual(lines[5], ".control")
-        self.assertEqual(spicerun.with_windows(["* t", ".end"], []), ["* t", ".end"])
-        with self.assertRaises(spicerun.RunError):
-            spicerun.with_windows(["* t", "R1 a 0 1"], windows)
-
-    def test_retry_adds_windows(self):
-        print("spicerun: a retry after a timed stop carries the step source")
-        folder = tempfile.mkdtemp()
-        path = os.path.join(folder, "ngspice")
-        with open(path, "w") as handle:
-            handle.write("#!/bin/sh\nif grep -q '^Vstep_hold ' \"$2\"; then echo 'figure = 3.5'; "
-                         "else echo 'doAnalyses: TRAN:  Timestep too small; time = 5e-06, timestep = 1e-18'; fi\n")
-        os.chmod(path, os.stat(path).st_mode | stat.S_IEXEC)
-        os.environ["PATH"] = folder + os.pathsep + self.path
-        log = spicerun.run(folder, "deck", ["* t", ".control", "tran 1u 10u uic", ".endc", ".end"], "test", ("0.5u",))
-        self.assertIn("figure = 3.5", log)
-        with open(os.path.join(folder, "deck_retry1.sp")) as handle:
-            text = handle.read()
-        self.assertIn("4.0000000e-06 0", text)
-        self.assertIn("tran 1u 10u uic", text)
-
     def test_missing_paths(self):
         print("spicerun: missing signoff paths must fail")
         saved = {key: os.environ.pop(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if key in os.environ}

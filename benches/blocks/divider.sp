@@ -34,7 +34,7 @@ Rtrim3 trim3_drive trim3 1k
 Rtrim4 trim4_drive trim4 1k
 
 * Device under test with the error amplifier's input on fb
-Xdivider vout 0 fb vin trim4 trim3 trim2 trim1 trim0 tap_rise tap_fall jerboa_divider
+Xdivider vout 0 fb vin trim4 trim3 trim2 trim1 trim0 jerboa_divider
 Cload fb 0 100f
 
 .control

@@ -14,11 +14,3 @@
 `define JERBOA_VGS_PASS 1.012394000e+00  // pass VGS at code 16 and the trim load, run char
 `define JERBOA_G_PASS 6.438909290e-02  // 15.5 mA over the pass VGS from the trim load to 20 mA, run char
 `define JERBOA_ILIM 4.359928000e-02  // settled short of 0.1 Ohm, run char
-`define JERBOA_RAMP_SLOPE 1.242605379e+04  // output slope from 20 to 70% of its final value, en raised at 1 uF and 10 mA, run wake
-`define JERBOA_RAMP_DELAY 1.213927400e-05  // en to where that slope's line leaves 0 V, run wake
-`define JERBOA_RAMP_HEADROOM 9.253996849e-01  // vin less that line at ready's rise, run wake
-`define JERBOA_VREF_FLOOR 7.530000000e-01  // falling vref at ready's fall, output held at code 16, run ready
-`define JERBOA_READY_RISE 9.510938867e-01  // rising output at ready's rise over the divider law at code 16, runs ready and points
-`define JERBOA_READY_FALL 9.027261134e-01  // falling output at ready's fall over the divider law at code 16, runs ready and points
-`define JERBOA_R_OFF 2.061542900e+02  // beside RDIV, discharges 1 uF from 1.2 V to 50 mV in the time of the en-low current, run ready
-`define JERBOA_VIN_ON 1.152951000e+00  // falling supply where an output held at 0 V draws 1 mA, run ready

@@ -7,21 +7,20 @@ trim, which a 5-bit code on the feedback divider sets in 0.4% steps.
 
 ## Placing the macro
 
-The macro `jerboa_ldo` is 366.9 um wide and 226.1 um high. `make layout` draws it into
-`build/gds/jerboa_ldo.gds` (with its four leaves beside it), and `layout/jerboa_ldo.lef` is its
+The macro `jerboa_ldo` is 366.9 um wide and 222.1 um high. `make layout` draws it into
+`build/gds/jerboa_ldo.gds` (with its three leaves beside it), and `layout/jerboa_ldo.lef` is its
 LEF abstract, written from that GDS by `layout/lef.py` (`make lef`; `make lef-update` refreshes
 the committed copy). No GDS is committed. The supply pins sit on TopMetal1 at the top edge, and
 the signal pins on Metal4 at the left edge:
 
 | Pin | Layer, edge | Box (um) | Level | Notes |
 |---|---|---|---|---|
-| vin | TopMetal1, top | 300.51-306.51, 207.11-226.11 | 3.0 to 3.6 V | I/O rail, 60 mA in a short |
-| vout | TopMetal1, top | 361.91-366.91, 207.11-226.11 | 1.200 V | 0.47 to 1 uF ceramic to vss (10 mOhm, 1 nH) |
-| vss | TopMetal1, top | 150.20-160.20, 214.11-226.11 | 0 V | |
+| vin | TopMetal1, top | 300.51-306.51, 203.11-222.11 | 3.0 to 3.6 V | I/O rail, 60 mA in a short |
+| vout | TopMetal1, top | 361.91-366.91, 203.11-222.11 | 1.200 V | 0.47 to 1 uF ceramic to vss (10 mOhm, 1 nH) |
+| vss | TopMetal1, top | 150.20-160.20, 210.11-222.11 | 0 V | |
 | vref | Metal4, left | 0-2, 120.02-120.62 | 0.90 V | MOS gate, driven through up to 10 kOhm |
-| en | Metal4, left | 0-2, 108.02-108.62 | vin-level CMOS | low: reference off, pass gate held at vss, output discharged |
-| ready | Metal4, left | 0-2, 133.87-134.47 | vin-level CMOS output | high: output in its window, vref present, soft start ended |
-| trim4..trim0 | Metal4, left | 0-2, y centres 163.67 to 153.67 in 2.5 um steps | vin-level CMOS | binary, trim4 is the MSB, a higher code gives a higher output |
+| en | Metal4, left | 0-2, 108.02-108.62 | vin-level CMOS | low: reference off, pass gate held at vss |
+| trim4..trim0 | Metal4, left | 0-2, y centres 159.67 to 149.67 in 2.5 um steps | vin-level CMOS | binary, trim4 is the MSB, a higher code gives a higher output |
 
 The abstract blocks Metal1 to TopMetal1 over the cell except at the pins, so TopMetal2 may pass
 over it. Wire vin and vout with at least 4 um of TopMetal1. The feedback divider is taken at the
@@ -145,16 +144,6 @@ figure includes the sharing of the machine; a run alone takes about half.
 | `make lef` | | 1 | 1 s | |
 | `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s | |
 
-The power modes add two benches and lengthen three, priced from single runs on the schematic
-at each corner, one run alone on the machine (extracted leaves and a shared machine cost more):
-
-| Bench | Configuration | Runs in CI | CPU, schematic, one run alone |
-|---|---|---|---|
-| power (wake, late vref, slow vref and off, one deck a corner) | jerboa | 3 | 93 s at typical |
-| headroom with the ready thresholds (codes 0, 16 and 31, up and down) | jerboa | 30 | 30 s a run, about 8 s of it the sweeps |
-| startup without the late-vref part, with the ready figures | jerboa | 3 | 96 s at typical |
-| short and load_step with the ready figures | jerboa | 6 | as before |
-
 The start-up fault is caught by the core bench (`signoff/jerboa_core.toml`) instead of the
 start-up bench, which saves about 430 s of CPU a CI run.
 
@@ -170,16 +159,15 @@ bench.
 ## Layout
 
 Each leaf is drawn with klayout.db from the kit's PCells, one device at a time, and wired by its
-own script; `layout/jerboa_ldo.py` places the four leaves and wires them. `layout/parts.py`
+own script; `layout/jerboa_ldo.py` places the three leaves and wires them. `layout/parts.py`
 holds the small drawing steps they share.
 
 | Cell | Script | Size | Contents |
 |---|---|---|---|
-| jerboa_core | `layout/jerboa_core.py` with `bias.py`, `amplifier.py`, `limit.py` | 366.9 x 132.7 um | bias with the 25-unit PMOS array, pull-up I_P, resistor row, floor tap and start-up leg; the ABBA input pair, mirror and 1 to 16 hv mirror; the 3 by 3 current-limit array and its 3 pF capacitor; ports on Metal4 tracks along the top, pbias, nbias and floor among them |
+| jerboa_core | `layout/jerboa_core.py` with `bias.py`, `amplifier.py`, `limit.py` | 367 x 129 um | bias with the 25-unit PMOS array, pull-up I_P, resistor row and start-up leg; the ABBA input pair, mirror and 1 to 16 hv mirror; the 3 by 3 current-limit array and its 3 pF capacitor; ports on Metal4 tracks along the top |
 | jerboa_pass | `layout/jerboa_pass.py` | 119.5 x 71.4 um | the 700 um follower as 35 fingers of 20 um in a tie ring, the ten rsil strips of R_S, the bleeder, and straps sized for 60 mA |
-| jerboa_divider | `layout/jerboa_divider.py` | 139.2 x 70.0 um | 332 rppd units in seven rows of 43 and a tap row of 31 with end dummies, upper and lower parts on one centroid, the five-level tree, and the two four-level trees of ready's rising and falling taps above the string under vss shields |
-| jerboa_power | `layout/jerboa_power.py` | 73.9 x 58.7 um | enable buffer, discharge device, vref floor detector and ready comparator with ABBA pairs in wells of their own, soft-start amplifier, and the 40 by 40 um cmim ramp capacitor over the devices |
-| jerboa_ldo | `layout/jerboa_ldo.py` | 366.9 x 226.1 um | the core along the bottom, the divider, the power leaf and the pass group above it |
+| jerboa_divider | `layout/jerboa_divider.py` | 139.2 x 54.2 um | 332 rppd units in seven rows of 43 and a tap row of 31 with end dummies, upper and lower parts on one centroid, the five-level tree |
+| jerboa_ldo | `layout/jerboa_ldo.py` | 366.9 x 222.1 um | the core along the bottom, the divider and the pass group above it |
 
 Every leaf and the macro have a configuration of their own in `signoff/`, which finds no DRC
 item, matches LVS, extracts the cell and judges one row on it. `make rules` measures LU.b and the
@@ -211,7 +199,7 @@ While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at
 | `make tester-check` | runs the trim routine's self-checking bench around the model |
 | `make model-typical` | characterises the model at the typical corner and writes `model/typical/jerboa_params.svh` |
 | `make spreads` | runs 30 mismatch samples of bench spread and writes the part spreads `model/spreads.csv` |
-| `make layout` | draws the core, the pass group, the divider, the power leaf and the macro into `build/gds/` |
+| `make layout` | draws the core, the pass group, the divider and the macro into `build/gds/` |
 | `make lef` | writes the macro's LEF abstract `build/lef/jerboa_ldo.lef` from its GDS |
 | `make lef-update` | copies it to the committed `layout/jerboa_ldo.lef` |
 | `make rules` | measures LU.b and the wide-line spacings on the drawn macro |
@@ -223,7 +211,6 @@ While any row stands in `signoff/pending`, the last line reads `SIGNOFF OPEN` at
 | `make stress` | writes the device stress table `doc/device_stress.rst` |
 | `make divider` | regenerates `circuit/jerboa_divider.spice` from `circuit/make_divider.py` |
 | `make plots` | regenerates the PNG plots in `doc/` from the extracted core and the 1,000 model parts (needs matplotlib) |
-| `make power-plot` | runs the power bench at slow_cold on the extracted leaves and plots its en wake into `doc/wake_slow_cold.png` (needs matplotlib) |
 
 CI runs `.ci/run`, which calls `make test`.
 
