@@ -31,9 +31,13 @@ generated:
 	$(PYTHON) circuit/make_divider.py --check
 
 # draw every cell into build/gds
+# The kit's PCell library writes and deletes fixed file names under the temporary folder as it
+# loads, so each drawing gets a folder of its own, or fault builds side by side break each other.
 layout:
 	@set -e; for script in $(DRAWN); do \
-		$(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
+		scratch=$$(mktemp -d); \
+		TMPDIR=$$scratch $(KLAYOUT_PYTHON) $$script build/gds/$$(basename $$script .py).gds; \
+		rm -rf $$scratch; \
 	done
 
 # LEF abstract of the macro, and its committed copy

@@ -276,3 +276,10 @@ F-34. The select-line fault stopped failing once the divider was drawn.
    The fault swapped trim3's buffer outputs in the schematic only, and the main configuration
    now simulates the extracted divider, so the function row passed with the fault planted. The
    patch now swaps them in the drawn divider as well, and the fault redraws the layout.
+
+F-35. A fault build failed on a clean clone because another drawing deleted its file.
+   The kit's PCell library writes each device module to a fixed name under the temporary folder
+   as it loads and deletes it afterwards, so two drawings started at once by fault builds of
+   configurations run side by side removed each other's file, and the core's tail-via fault
+   reported a failed build instead of a catch. Each drawing in ``make layout`` now gets a
+   temporary folder of its own.
