@@ -261,9 +261,10 @@ and the dynamic-load transient enhancer.
 | `tests/faults/divider_tap_off_by_one.patch` | code 16's first-level switch of the drawn divider is wired to the next tap down | tap_ratio row of the divider (0.40% against 0.1%) |
 | `tests/faults/vin_tap_on_feed.patch` | the current limit's vin side is taken off the vin pin stub, through the feed | `make kelvin` (130 mOhm against 5 mOhm) |
 
-The last run of `.ci/run` on a clean clone, with an empty HOME and a path with capitals, took
-1,323 s (22 minutes) on this machine's 8 cores, the planted faults included, against the aim of
-25 minutes; the main configuration's benches took 9,300 s of CPU. The first run with all three
+The last run of `.ci/run` on a clean clone, with an empty HOME, took 2,022 s (34 minutes) of wall
+time and 14,800 s of CPU on this machine's 8 cores, the planted faults included, against the
+aim of 25 minutes; the same tree had taken 1,323 s (22 minutes) in an earlier run, with 9,300 s
+of CPU in the main configuration's benches. The CI time is over its aim. The first run with all three
 leaves extracted took 2,800 s and failed (failure notes F-32 to F-34).
 
 ## Repository
