@@ -29,11 +29,21 @@ SHORT_CONDUCTANCE = 10.0
 FIT_LOW = 0.1
 FIT_HIGH = 2.0
 POLE_GRID = [10 ** (4 + k / 40) for k in range(6 * 40 + 1)]  # 10 kHz to 10 GHz
-# Windows beyond the 32 codes are compared and printed, but are not part of the model_match
-# figure. The first pulls the output down from code 31 with a load, because the regulator
-# cannot sink and a falling output with no load would still be settling.
-EXTRA_WINDOWS = ((16, None, 20e-3), (16, None, 0.0), (16, 3.0, 20e-3), (16, 3.6, 0.0))
 FULL_LOAD = 20e-3
+# load line: every code at no load and full load, and code 16 at both loads at 3.0 and 3.6 V
+LINE_LOADS = (0.0, FULL_LOAD)
+LINE_SUPPLIES_EXTRA = (3.0, 3.6)
+# load-line law: its loads beside no load, at codes that span the output's range
+LAW_CODES = (0, 4, 8, 16, 31)
+LAW_LOADS = (0.1e-3, 0.3e-3, 1e-3, 2e-3, trim.TRIM_LOAD, 10e-3, FULL_LOAD)
+# One DC sweep walks every point of the load line, so that only its first point needs an
+# operating point from scratch, which takes about 7 s on the extracted leaves at typical.
+# Each knot of the walk is reached in PATH_STEPS points. Some trim-pin steps still fall back
+# to gmin stepping at any step tried (2 to 16 points a knot), and which ones changes with the
+# corner and the step, so the walk makes as few code changes as it can.
+PATH_STEPS = 2
+LOAD_STEP = 0.5e-3
+SUPPLY_STEP = 0.1
 
 
 class ModelError(Exception):
@@ -182,11 +192,129 @@ def char_run(root, header, netlist, folder, vdd):
     return parse_values(log, [name for name, _, _, _ in measures])
 
 
+def line_points(vdd):
+    """Points (code, vin, load) of the load-line comparison."""
+    points = [(code, vdd, load) for load in LINE_LOADS for code in range(CODES)]
+    points += [(16, vin, load) for vin in LINE_SUPPLIES_EXTRA if vin != vdd for load in LINE_LOADS]
+    return points
+
+
+def point_name(kind, code, vin, load):
+    return f"{kind}_c{code}_v{round(vin * 1000)}_i{round(load * 1e6)}"
+
+
+def gray(number):
+    return number ^ (number >> 1)
+
+
+def walk(vdd):
+    """Knots (code, vin, load, names) of the DC walk through the load-line and law points.
+
+    The walk visits every code at no load and at full load, in Gray code order so that each
+    step moves one trim pin, code 16 along the law's loads, and the law's other codes at the
+    trim load. Loads move by at most LOAD_STEP and the supply by at most SUPPLY_STEP from
+    knot to knot.
+    """
+    knots = []
+
+    def go(code, vin, load, *kinds):
+        if knots:
+            _, vin_was, load_was, _ = knots[-1]
+            count = max(math.ceil(abs(load - load_was) / LOAD_STEP - 1e-9), math.ceil(abs(vin - vin_was) / SUPPLY_STEP - 1e-9))
+            for step in range(1, count):
+                knots.append((code, vin_was + (vin - vin_was) * step / count, load_was + (load - load_was) * step / count, []))
+        knots.append((code, vin, load, [point_name(kind, code, vin, load) for kind in kinds]))
+
+    # no load from code 0 to code 16, the last of the Gray order, then code 16 along the law's loads
+    rising = [gray(number) for number in range(CODES)]
+    for code in rising:
+        go(code, vdd, 0.0, "line")
+    for load in LAW_LOADS:
+        go(16, vdd, load, *(["law", "line"] if load == FULL_LOAD else ["law"]))
+
+    # full load back to code 0, down to the trim load and back at the law's other codes
+    for code in reversed(rising[:-1]):
+        go(code, vdd, FULL_LOAD, "line")
+        if code in LAW_CODES:
+            go(code, vdd, trim.TRIM_LOAD, "law")
+            go(code, vdd, FULL_LOAD)
+
+    # code 16 at full load and no load at the other supplies
+    go(16, vdd, FULL_LOAD)
+    others = [vin for vin in LINE_SUPPLIES_EXTRA if vin != vdd]
+    for vin in others:
+        go(16, vin, FULL_LOAD, "line")
+    for vin in reversed(others):
+        go(16, vin, 0.0, "line")
+    return knots
+
+
+def pwl_of(values):
+    """pwl(v(path), ...) through value k at path k, with only the knots around each change."""
+    keep = [k for k in range(len(values)) if k in (0, len(values) - 1) or values[k] != values[k - 1] or values[k] != values[k + 1]]
+    return "pwl(v(path), " + ", ".join(f"{k}, {values[k]:.9g}" for k in keep) + ")"
+
+
+def walk_deck(root, header, netlist, knots):
+    """DC sweep of the regulator in its tester fixture along the knots, printing each named point."""
+    last = len(knots) - 1
+    lines = [
+        "* jerboa-rail model load line",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root}/circuit/jerboa_ldo.spice",
+        f".include {root}/benches/fixture.spice",
+        "Vpath path 0 dc 0",
+        f"Bsupply source 0 v = {pwl_of([vin for _, vin, _, _ in knots])}",
+        "Rsupply source vin 0.1",
+        "Csupply vin 0 100n",
+        "Xref vref 0 reference_held",
+        "Ren vin en 1k",
+        "Xcap vout 0 output_cap cout=0.47u",
+        f"Bload load_set 0 v = {pwl_of([load for _, _, load, _ in knots])}",
+        "Xload vout 0 load_set electronic_load",
+        "Xdut vin vout 0 vref en trim4 trim3 trim2 trim1 trim0 jerboa_ldo",
+    ]
+    for index, shift in zip((4, 3, 2, 1, 0), range(5)):
+        levels = [vin * trim.bits(code)[shift] for code, vin, _, _ in knots]
+        lines += [f"Btrim{index} pin{index} 0 v = {pwl_of(levels)}", f"Rtrim{index} pin{index} trim{index} 1k"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", f"dc Vpath 0 {last} {1 / PATH_STEPS:g}"]
+    for number, (_, _, _, names) in enumerate(knots):
+        for name in names:
+            lines += [f"meas dc m_{name} find v(vout) at={number}", f"print m_{name}"]
+    lines += [".endc", ".end"]
+    return lines
+
+
+def walk_run(root, header, netlist, folder, vdd):
+    """Transistor outputs at every named point of the walk, by name."""
+    knots = walk(vdd)
+    names = [name for _, _, _, named in knots for name in named]
+    log = spicerun.run(folder, "line", walk_deck(root, header, netlist, knots), "model")
+    return parse_values(log, names)
+
+
+def largest_line_difference(points, model, transistors):
+    """Largest |model - transistors| in mV over the load-line points, and its point."""
+    if not points or len(model) != len(points) or len(transistors) != len(points):
+        raise ModelError("the load-line runs do not cover the same points")
+    worst = max(range(len(points)), key=lambda k: abs(model[k] - transistors[k]))
+    return 1000 * abs(model[worst] - transistors[worst]), points[worst]
+
+
 def compared_windows(vdd):
-    """The 32 codes at the trim load, then the extra windows."""
-    windows = [(code, vdd, trim.TRIM_LOAD) for code in range(CODES)]
-    windows += [(code, vdd if vin is None else vin, load) for code, vin, load in EXTRA_WINDOWS]
-    return windows
+    """The 32 codes at the trim load."""
+    return [(code, vdd, trim.TRIM_LOAD) for code in range(CODES)]
+
+
+def model_order(points):
+    """Indices of the load-line points in the order the model holds them.
+
+    The no-load points come first with the output rising, because the model's output falls
+    through the divider alone with no load, and then the loaded ones.
+    """
+    unloaded = sorted((k for k, (_, _, load) in enumerate(points) if load == 0.0), key=lambda k: points[k][:2])
+    return unloaded + [k for k, (_, _, load) in enumerate(points) if load != 0.0]
 
 
 def codes_run(root, header, netlist, folder, windows):
@@ -260,12 +388,12 @@ def params_text(parameters, corner):
     return "\n".join(lines) + "\n"
 
 
-def run_model(root, folder, windows):
+def run_model(root, folder, windows, name="windows"):
     """Model outputs in the windows, from Icarus."""
-    path = os.path.join(folder, "windows.txt")
+    path = os.path.join(folder, f"{name}.txt")
     with open(path, "w") as handle:
         handle.writelines(f"{code} {vin!r} {load!r}\n" for code, vin, load in windows)
-    binary = os.path.join(folder, "model_windows")
+    binary = os.path.join(folder, f"model_{name}")
     compile_command = [
         "iverilog", "-g2012", "-I", folder, "-o", binary,
         f"-Pjerboa_windows_tb.RAMP_NS={trim.RAMP * 1e9!r}", f"-Pjerboa_windows_tb.HOLD_NS={trim.HOLD * 1e9!r}",
@@ -321,18 +449,27 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     windows = compared_windows(vdd)
+    points = line_points(vdd)
     try:
-        # run the long code sweep beside the characterisation
+        # run the long code sweep beside the characterisation and the DC walk
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
             codes = pool.submit(codes_run, root, header, netlist, folder, windows)
             char = char_run(root, header, netlist, folder, vdd)
             loop = loop_run(root, header, netlist, folder)
+            walked = walk_run(root, header, netlist, folder, vdd)
             transistors = codes.result()
         parameters = parameters_of(char, loop, vdd)
         with open(os.path.join(folder, "jerboa_params.svh"), "w") as handle:
             handle.write(params_text(parameters, corner))
         model = run_model(root, folder, windows)
-        error_mv, worst = largest_difference(model[:CODES], transistors[:CODES])
+        error_mv, worst = largest_difference(model, transistors)
+        order = model_order(points)
+        held = run_model(root, folder, [points[k] for k in order], "line")
+        line_model = [0.0] * len(points)
+        for k, value in zip(order, held):
+            line_model[k] = value
+        line_transistors = [walked[point_name("line", *point)] for point in points]
+        line_mv, line_worst = largest_line_difference(points, line_model, line_transistors)
     except (ModelError, spicerun.RunError, acbench.BenchError, loopgain.LoopDataError, trim.TrimError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -341,7 +478,10 @@ def main():
     for number, (code, vin, load) in enumerate(windows):
         print(f"model: code {code:2d} at {vin:g} V and {load * 1e3:g} mA: transistors {transistors[number]:.6f} V "
               f"model {model[number]:.6f} V difference {1000 * (model[number] - transistors[number]):+.3f} mV")
-    extra_mv = max(1000 * abs(m - t) for m, t in zip(model[CODES:], transistors[CODES:]))
+    for number, (code, vin, load) in enumerate(points):
+        print(f"model: load line, code {code:2d} at {vin:g} V and {load * 1e3:g} mA: transistors {line_transistors[number]:.6f} V "
+              f"model {line_model[number]:.6f} V difference {1000 * (line_model[number] - line_transistors[number]):+.3f} mV")
+    print(f"model: load line, worst at code {line_worst[0]}, {line_worst[1]:g} V and {line_worst[2] * 1e3:g} mA")
     print(f"offset_pct = {100 * parameters['OFFSET']:.5f}")
     print(f"step_per_code = {parameters['STEP']:.6e}")
     print(f"line_mv_per_v = {1000 * parameters['LINE']:.5f}")
@@ -354,7 +494,7 @@ def main():
     print(f"vgs_pass_v = {parameters['VGS_PASS']:.5f}")
     print(f"g_pass_ms = {1000 * parameters['G_PASS']:.4f}")
     print(f"ilim_ma = {1000 * parameters['ILIM']:.4f}")
-    print(f"load_line_error_mv = {extra_mv:.4f}")
+    print(f"load_line_error_mv = {line_mv:.4f}")
     print(f"worst_code = {worst}")
     print(f"max_error_mv = {error_mv:.4f}")
     return 0

@@ -135,6 +135,80 @@ class Comparison(unittest.TestCase):
             model.largest_difference([1.2] * 31, [1.2] * 32)
 
 
+def pwl_value(text, x):
+    """Value of 'pwl(v(path), t0, v0, t1, v1, ...)' at x."""
+    numbers = [float(field) for field in text[len("pwl(v(path), "):-1].split(",")]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= x <= t1:
+            return v0 + (v1 - v0) * (x - t0) / (t1 - t0)
+    raise ValueError(x)
+
+
+class LoadLine(unittest.TestCase):
+    def test_points(self):
+        points = model.line_points(3.3)
+        self.assertEqual(len(points), 68)
+        self.assertIn((16, 3.0, 0.0), points)
+        self.assertIn((16, 3.6, 20e-3), points)
+        self.assertIn((0, 3.3, 0.0), points)
+        self.assertIn((31, 3.3, 20e-3), points)
+
+    def test_points_at_a_corner_supply(self):
+        points = model.line_points(3.0)
+        self.assertEqual(len(points), 66)
+        self.assertEqual(len(set(points)), 66)
+
+    def test_walk_names_every_point_once(self):
+        for vdd in (3.0, 3.3, 3.6):
+            names = [name for _, _, _, named in model.walk(vdd) for name in named]
+            self.assertEqual(len(names), len(set(names)))
+            for point in model.line_points(vdd):
+                self.assertIn(model.point_name("line", *point), names)
+            for code in model.LAW_CODES:
+                self.assertIn(model.point_name("law", code, vdd, 4.5e-3), names)
+
+    def test_walk_steps(self):
+        knots = model.walk(3.6)
+        for (_, vin0, load0, _), (_, vin1, load1, _) in zip(knots, knots[1:]):
+            self.assertLessEqual(abs(load1 - load0), model.LOAD_STEP * (1 + 1e-9))
+            self.assertLessEqual(abs(vin1 - vin0), model.SUPPLY_STEP * (1 + 1e-9))
+
+    def test_walk_names_its_own_state(self):
+        for code, vin, load, names in model.walk(3.3):
+            for name in names:
+                self.assertTrue(name.endswith(f"_c{code}_v{round(vin * 1000)}_i{round(load * 1e6)}"), name)
+
+    def test_pwl_through_knots(self):
+        values = [0.0, 3.3, 3.3, 0.0, 0.0, 1.5]
+        text = model.pwl_of(values)
+        for k, value in enumerate(values):
+            self.assertAlmostEqual(pwl_value(text, k), value, places=12)
+        self.assertAlmostEqual(pwl_value(text, 0.5), 1.65, places=12)
+
+    def test_model_order(self):
+        points = [(3, 3.3, 20e-3), (5, 3.3, 0.0), (16, 3.6, 0.0), (1, 3.3, 0.0), (16, 3.0, 0.0), (2, 3.3, 20e-3)]
+        order = model.model_order(points)
+        self.assertEqual(sorted(order), list(range(len(points))))
+        self.assertEqual([points[k] for k in order[:4]], [(1, 3.3, 0.0), (5, 3.3, 0.0), (16, 3.0, 0.0), (16, 3.6, 0.0)])
+        self.assertEqual(set(order[4:]), {0, 5})
+
+    def test_largest_line_difference(self):
+        points = [(0, 3.3, 0.0), (16, 3.0, 20e-3), (31, 3.3, 0.0)]
+        error, worst = model.largest_line_difference(points, [1.1301, 1.1970, 1.2790], [1.1301, 1.1995, 1.2775])
+        self.assertAlmostEqual(error, 2.5, places=6)
+        self.assertEqual(worst, (16, 3.0, 20e-3))
+        error, worst = model.largest_line_difference(points, [1.1301, 1.1985, 1.2800], [1.1301, 1.1995, 1.2775])
+        self.assertAlmostEqual(error, 2.5, places=6)
+        self.assertEqual(worst, (31, 3.3, 0.0))
+
+    def test_uneven_line_runs_fail(self):
+        with self.assertRaises(model.ModelError):
+            model.largest_line_difference([(0, 3.3, 0.0)], [1.2, 1.2], [1.2])
+        with self.assertRaises(model.ModelError):
+            model.largest_line_difference([], [], [])
+
+
 class Logs(unittest.TestCase):
     def test_model_points(self):
         text = "\n".join(f"model_point {code} {1.1 + code / 1000:.9f}" for code in range(32))
