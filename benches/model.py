@@ -294,6 +294,119 @@ def walk_run(root, header, netlist, folder, vdd):
     return parse_values(log, names)
 
 
+def least_squares_2(columns, values):
+    """Coefficients (a, b) minimising the sum of (a x + b y - value)^2 over rows (x, y)."""
+    sxx = sum(x * x for x, _ in columns)
+    sxy = sum(x * y for x, y in columns)
+    syy = sum(y * y for _, y in columns)
+    sxv = sum(x * v for (x, _), v in zip(columns, values))
+    syv = sum(y * v for (_, y), v in zip(columns, values))
+    determinant = sxx * syy - sxy * sxy
+    if not abs(determinant) > 1e-12 * (sxx * syy):
+        raise ModelError("the load-line fit is singular")
+    return (sxv * syy - syv * sxy) / determinant, (syv * sxx - sxv * sxy) / determinant
+
+
+def log_term(load, knee, trim_load=trim.TRIM_LOAD):
+    return math.log((load + knee) / (trim_load + knee))
+
+
+def droop_terms(points, knee):
+    """Rows (-(I - I_TRIM), -ln((I + knee) / (I_TRIM + knee))) and the rises V(I) - V(I_TRIM)."""
+    return [(trim.TRIM_LOAD - load, -log_term(load, knee)) for load, _ in points], [rise for _, rise in points]
+
+
+def fit_code(points, knee):
+    """Resistance and log slope (r, s) of one code's rises [(load, V(I) - V(I_TRIM))] at a knee."""
+    columns, rises = droop_terms(points, knee)
+    return least_squares_2(columns, rises)
+
+
+def fit_cost(points, knee):
+    columns, rises = droop_terms(points, knee)
+    r, s = least_squares_2(columns, rises)
+    return sum((r * x + s * y - v) ** 2 for (x, y), v in zip(columns, rises))
+
+
+def fit_knee(points):
+    """Knee current of one code's rises, on a grid of 40 a decade from 1 uA to 10 mA, then 400 a decade."""
+    grid = [1e-6 * 10 ** (k / 40) for k in range(4 * 40 + 1)]
+    best = min(range(len(grid)), key=lambda k: fit_cost(points, grid[k]))
+    if best in (0, len(grid) - 1):
+        raise ModelError(f"the load line has no knee between 1 uA and 10 mA (best at {grid[best]:.3g} A)")
+    fine = [grid[best] * 10 ** (k / 400) for k in range(-10, 11)]
+    return min(fine, key=lambda knee: fit_cost(points, knee))
+
+
+def fit_load_line(codes):
+    """Load-line parameters from {code: (V(I_TRIM), [(load, V(I) - V(I_TRIM))])} at the law's codes.
+
+    The settled output of a code whose trim-load output is v lies
+    -(R_LOAD + R_SLOPE (v - 1.2)) (I - I_TRIM) - (S_LOG + S_HEAD exp((1.2 - v) / V_HEAD)) ln((I + I_KNEE) / (I_TRIM + I_KNEE))
+    above its trim-load output. The knee comes from code 16 alone, each code's resistance and log
+    slope from its own rises, then R_LOAD and R_SLOPE by a straight line through the resistances,
+    and the log slopes by S_LOG + S_HEAD exp((1.2 - v) / V_HEAD) on a grid of V_HEAD from 1 to
+    100 mV at 100 a decade, with S_HEAD held at zero where it would come out negative.
+    """
+    if 16 not in codes or len(codes) < 3:
+        raise ModelError("the load-line law needs code 16 and at least two more codes")
+    for code, (level, points) in codes.items():
+        if len(points) < (4 if code == 16 else 2) or not all(math.isfinite(x) for point in points for x in point) or not math.isfinite(level):
+            raise ModelError(f"code {code} has too few or unreadable load-line points")
+    knee = fit_knee(codes[16][1])
+    levels, resistances, slopes = [], [], []
+    for code in sorted(codes):
+        level, points = codes[code]
+        r, s = fit_code(points, knee)
+        levels.append(level)
+        resistances.append(r)
+        slopes.append(s)
+    if not slopes[sorted(codes).index(16)] > 0:
+        raise ModelError("the output does not rise toward no load at code 16")
+    r_load, r_slope = least_squares_2([(1.0, level - 1.2) for level in levels], resistances)
+
+    def slope_fit(v_head):
+        rows = [(1.0, math.exp((1.2 - level) / v_head)) for level in levels]
+        s_log, s_head = least_squares_2(rows, slopes)
+        if s_head < 0:
+            s_log, s_head = sum(slopes) / len(slopes), 0.0
+        cost = sum((s_log + s_head * y - s) ** 2 for (_, y), s in zip(rows, slopes))
+        return cost, s_log, s_head
+
+    grid = [1e-3 * 10 ** (k / 100) for k in range(2 * 100 + 1)]
+    fits = [slope_fit(v_head) for v_head in grid]
+    best = min(range(len(grid)), key=lambda k: fits[k][0])
+    _, s_log, s_head = fits[best]
+    return {"R_LOAD": r_load, "R_SLOPE": r_slope, "S_LOG": s_log, "S_HEAD": s_head, "V_HEAD": grid[best], "I_KNEE": knee}
+
+
+def line_rise(parameters, load, level):
+    """Settled output above the trim-load output at a load, by the load-line law."""
+    resistance = parameters["R_LOAD"] + parameters["R_SLOPE"] * (level - 1.2)
+    slope = parameters["S_LOG"] + parameters["S_HEAD"] * math.exp((1.2 - level) / parameters["V_HEAD"])
+    return -resistance * (load - trim.TRIM_LOAD) - slope * log_term(load, parameters["I_KNEE"])
+
+
+def law_codes(values, vdd):
+    """{code: (V(I_TRIM), [(load, rise)])} of the law's points in the walk's values.
+
+    Code 16 has the law's loads and each other law code its no load and full load.
+    """
+    def output(code, load):
+        for kind in ("law", "line"):
+            name = point_name(kind, code, vdd, load)
+            if name in values:
+                return values[name]
+        raise ModelError(f"the walk has no point at code {code} and {load * 1e3:g} mA")
+
+    codes = {}
+    for code in LAW_CODES:
+        loads = (0.0,) + (LAW_LOADS if code == 16 else (FULL_LOAD,))
+        level = output(code, trim.TRIM_LOAD)
+        codes[code] = (level, [(load, output(code, load) - level) for load in loads if load != trim.TRIM_LOAD])
+    return codes
+
+
 def largest_line_difference(points, model, transistors):
     """Largest |model - transistors| in mV over the load-line points, and its point."""
     if not points or len(model) != len(points) or len(transistors) != len(points):
@@ -373,6 +486,12 @@ SOURCES = {
     "VGS_PASS": "pass VGS at code 16 and the trim load, run char",
     "G_PASS": "15.5 mA over the pass VGS from the trim load to 20 mA, run char",
     "ILIM": "settled short of 0.1 Ohm, run char",
+    "R_LOAD": "load-line law on codes 0, 4, 8, 16 and 31, run line",
+    "R_SLOPE": "load-line law on codes 0, 4, 8, 16 and 31, run line",
+    "S_LOG": "load-line law on codes 0, 4, 8, 16 and 31, run line",
+    "S_HEAD": "load-line law on codes 0, 4, 8, 16 and 31, run line",
+    "V_HEAD": "load-line law on codes 0, 4, 8, 16 and 31, run line",
+    "I_KNEE": "load-line law, code 16 from 0 to 20 mA, run line",
 }
 
 
@@ -459,6 +578,7 @@ def main():
             walked = walk_run(root, header, netlist, folder, vdd)
             transistors = codes.result()
         parameters = parameters_of(char, loop, vdd)
+        parameters.update(fit_load_line(law_codes(walked, vdd)))
         with open(os.path.join(folder, "jerboa_params.svh"), "w") as handle:
             handle.write(params_text(parameters, corner))
         model = run_model(root, folder, windows)
@@ -470,6 +590,8 @@ def main():
             line_model[k] = value
         line_transistors = [walked[point_name("line", *point)] for point in points]
         line_mv, line_worst = largest_line_difference(points, line_model, line_transistors)
+        law_fit_mv = 1000 * max(abs(line_rise(parameters, load, level) - rise)
+                                for level, rises in law_codes(walked, vdd).values() for load, rise in rises)
     except (ModelError, spicerun.RunError, acbench.BenchError, loopgain.LoopDataError, trim.TrimError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -494,6 +616,13 @@ def main():
     print(f"vgs_pass_v = {parameters['VGS_PASS']:.5f}")
     print(f"g_pass_ms = {1000 * parameters['G_PASS']:.4f}")
     print(f"ilim_ma = {1000 * parameters['ILIM']:.4f}")
+    print(f"r_load_mohm = {1000 * parameters['R_LOAD']:.4f}")
+    print(f"r_slope_mohm_per_v = {1000 * parameters['R_SLOPE']:.4f}")
+    print(f"s_log_mv = {1000 * parameters['S_LOG']:.5f}")
+    print(f"s_head_mv = {1000 * parameters['S_HEAD']:.5f}")
+    print(f"v_head_mv = {1000 * parameters['V_HEAD']:.4f}")
+    print(f"i_knee_ua = {1e6 * parameters['I_KNEE']:.4f}")
+    print(f"law_fit_mv = {law_fit_mv:.4f}")
     print(f"load_line_error_mv = {line_mv:.4f}")
     print(f"worst_code = {worst}")
     print(f"max_error_mv = {error_mv:.4f}")

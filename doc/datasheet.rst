@@ -328,27 +328,39 @@ The body reads as its equations:
 
 - divider law: VOUT = vref (1 + OFFSET) / beta(code) + LINE (vin - VIN_SET), with beta(code) =
   249/332 - STEP (code - 16), linear in the code, so 1/VOUT is linear in the code as on silicon;
-- loop: the output-referred error, amplified by T0 through the first-stage pole F_FIRST and the
-  gate pole F_GATE, sets the pass gate, held between vss and vin;
-- pass device: linearised at the trim point, i = I_TRIM + v_set / RDIV + G_PASS (VGS -
-  VGS_PASS) + G_OUT (v_set - vout), clamped to 0 to ILIM (the current limit), with VGS between
-  zero and vin - vout;
-- output: COUT dvout/dt = i - iout - vout / RDIV, so (G_OUT + 1/RDIV) / COUT is the output pole,
-  the gate's swing is scaled so that the loop gain is T0, and the load regulation is
-  1 / ((1 + T0) (G_OUT + 1/RDIV)).
+- load line: the settled output lies -(R_LOAD + R_SLOPE (v - 1.2 V)) (I - I_TRIM) - (S_LOG +
+  S_HEAD exp((1.2 V - v) / V_HEAD)) ln((I + I_KNEE) / (I_TRIM + I_KNEE)) above the divider law,
+  with I the load (held between 0 and ILIM) and v the divider law's output. The log is the pass
+  device leaving strong inversion as its current falls toward the bleeder's, and its slope
+  grows as a low output leaves the first stage less headroom;
+- loop: the error between that set point and the output, amplified by T0 through the
+  first-stage pole F_FIRST and the gate pole F_GATE, sets the pass gate, held between vss and
+  vin;
+- pass device: linearised at the trim point, i = I_TRIM + v_target / RDIV + G_PASS (VGS -
+  VGS_PASS) + G_OUT (v_target - vout), clamped to 0 to ILIM (the current limit), with VGS
+  between zero and vin - vout;
+- output: COUT dvout/dt = i - iout - vout / RDIV, so (G_OUT + 1/RDIV) / COUT is the output pole
+  and the gate's swing is scaled so that the loop gain is T0. The loop alone droops by
+  1 / ((1 + T0) (G_OUT + 1/RDIV)) per ampere, and the set point v_target gives that back, so
+  the settled output follows the load line.
 
 Compile it with ``iverilog -g2012 -I model/typical model/jerboa_ldo.sv ...``: the include path
 picks the parameter set. ``model/typical/jerboa_params.svh`` is the typical set, written by
 ``make model-typical`` (command bench model at the typical corner). A bench that draws parts sets
 ``offset`` and ``step`` of the instance before it starts the routine on each part. ``make model-check`` runs the
 model's own self-checking bench, which starts from reset with every input driven, fails on any
-unknown output, and checks a code step, a load step, the limit and en low against the model's
-equations.
+unknown output, and checks a code step, load steps to 14.5, 20 and 0 mA, no load at code 0, the
+limit and en low against the model's equations.
 
 The command bench model characterises the parameters on the extracted leaves at the corner being
-judged and compares the model with the transistors at all 32 codes in one transient at the trim
-load (model_match row, at most 2 mV). The same transient then holds code 16 at 20 and 0 mA and
-at 3.0 and 3.6 V, and the bench prints the largest difference there as well:
+judged. One transient holds all 32 codes at the trim load, as the trim search does, and the
+model is held to it (model_match row, at most 2 mV). One DC sweep (run line) then walks the
+transistors through every code at no load and at 20 mA, code 16 at both loads at 3.0 and 3.6 V,
+code 16 along 0.1 to 20 mA, and codes 0, 4, 8 and 31 at the trim load. The load-line law is
+fitted to codes 0, 4, 8, 16 and 31 of that sweep, and the model, held at each point in Icarus,
+is compared with the transistors at every point of the walk but the law's own 0.1 to 10 mA
+(68 at typical, 66 where the corner's supply is itself 3.0 or 3.6 V; model_load_line row, at
+most 2 mV):
 
 .. list-table::
    :header-rows: 1
@@ -408,24 +420,61 @@ at 3.0 and 3.6 V, and the bench prints the largest difference there as well:
      - 37.7 mA
      - 51.6 mA
      - char: short of 0.1 Ohm
+   * - R_LOAD
+     - 119.3 mOhm
+     - 89.7 mOhm
+     - 182.5 mOhm
+     - line: codes 0, 4, 8, 16 and 31
+   * - R_SLOPE
+     - 164 mOhm/V
+     - 45 mOhm/V
+     - 365 mOhm/V
+     - line: codes 0, 4, 8, 16 and 31
+   * - S_LOG
+     - 0.466 mV
+     - 0.323 mV
+     - 0.639 mV
+     - line: codes 0, 4, 8, 16 and 31
+   * - S_HEAD
+     - 0.0136 mV
+     - 0.0050 mV
+     - 0.0946 mV
+     - line: codes 0, 4, 8, 16 and 31
+   * - V_HEAD
+     - 20.4 mV
+     - 25.7 mV
+     - 28.8 mV
+     - line: codes 0, 4, 8, 16 and 31
+   * - I_KNEE
+     - 70.4 uA
+     - 38.0 uA
+     - 91.2 uA
+     - line: code 16 from 0 to 20 mA
    * - model.max_error_mv
      - 0.132 mV (code 0)
      - 0.031 mV (code 0)
      - 0.073 mV (code 0)
-     - codes: all 32 codes, against the model in Icarus
-   * - load_line_error_mv
-     - 1.50 mV
-     - 1.20 mV
-     - 2.10 mV
-     - codes: code 16 at 0 and 20 mA and at 3.0 and 3.6 V, printed only
+     - codes: all 32 codes at 4.5 mA, against the model in Icarus
+   * - model.law_fit_mv
+     - 0.156 mV
+     - 0.063 mV
+     - 0.194 mV
+     - line: the law against the points it was fitted to
+   * - model.load_line_error_mv
+     - 0.165 mV (code 0, 3.3 V, 0 mA)
+     - 0.047 mV (code 16, 3.6 V, 20 mA)
+     - 0.346 mV (code 16, 3.0 V, 20 mA)
+     - line: every code at 0 and 20 mA and code 16 at 3.0 and 3.6 V, against the model in Icarus
 
 The two higher poles fit the loop's phase between a tenth of the unity crossing and twice it to
 within 0.072 degrees rms. F_GATE lies far above that band, so it is loosely set and has no effect
-on the model's DC figures. The model is linear around the trim point: its load regulation gives 4.8 mV over 0 to 20 mA at
-typical, against 5.2 mV on the extracted leaves (bench load_reg), most of whose change lies between
-no load and a few milliamperes; so away from the trim load the model sits up to 2.1 mV from the
-transistors (``load_line_error_mv``, fast_hot), which the model_match row does not judge. The
-model draws only the divider's current from vout, not the current of the first stage, which the
+on the model's DC figures. From 4.5 mA to no load the transistors' output rises 2.6 mV at code 16
+and 4.4 mV at code 0 at typical, and 3.7 and 7.8 mV at fast_hot (bench model, extracted leaves:
+the code sweep at 4.5 mA against run line at no load), and the law follows both. The law takes
+the load from ``iout`` at once, so after a load step the model settles toward the new point at
+the loop's own speed. The loop keeps its small-signal parameters from the trim load at every
+load, and its transient response away from 4.5 mA has not been compared with the transistors'.
+The model draws only the divider's current from vout, not the current of the first stage, which the
 transistors run from vout, so with no load a falling output settles more slowly in the model. RDIV (83 kOhm) is the divider's design value and COUT
 (0.47 uF) the application's; neither is characterised. The model does not model dropout below
 3.0 V beyond holding the gate at vin, noise, temperature within a corner or the start-up

@@ -234,3 +234,24 @@ belong to later work and are not built; both stand in ``signoff/pending``.
        row phase_margin_mismatch (20 mA, 0.47 uF, 10 samples at each corner, all three leaves
        extracted) reads at least 59.7, 50.6 and 69.6 degrees at typical, slow_cold and
        fast_hot.
+
+Found after sign-off
+--------------------
+
+The finding below came from comparing the model with the transistors away from the trim load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M-1
+     - At code 0 and no load the model sat 3.2 mV (typical) and 6.1 mV (fast_hot) from the
+       transistors.
+     - fails the model's 2 mV
+     - A load-line law in the set point (F-36).
+     - model_load_line row.

@@ -283,3 +283,15 @@ F-35. A fault build failed on a clean clone because another drawing deleted its 
    configurations run side by side removed each other's file, and the core's tail-via fault
    reported a failed build instead of a catch. Each drawing in ``make layout`` now gets a
    temporary folder of its own.
+
+F-36. The model sat up to 6 mV from the transistors at light load.
+   The model's loop and pass device were linear around the trim load, so its output rose 1.1 mV
+   from 4.5 mA to no load at typical, while the transistors' rose 2.6 mV at code 16 and 4.4 mV at
+   code 0, as the pass device left strong inversion toward the bleeder's current, and more at
+   the low codes, whose low output leaves the first stage less headroom. The bench judged only
+   the 32 codes at the trim load. A new row, model_load_line, now holds the model to a DC walk of
+   the transistors through every code at 0 and 20 mA; it read 3.20, 1.51 and 6.07 mV at typical,
+   slow_cold and fast_hot against 2 mV. The model's set point now carries a load-line law fitted
+   on the same walk, and the row reads 0.165, 0.047 and 0.346 mV. Operating points from scratch
+   took about 7 s each and load steps of 5 mA fell back to gmin stepping, so the walk is one DC
+   sweep with steps of at most 0.5 mA.

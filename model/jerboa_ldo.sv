@@ -20,6 +20,12 @@ module jerboa_ldo #(
     parameter real VGS_PASS = `JERBOA_VGS_PASS,  // pass VGS at the trim load
     parameter real G_PASS = `JERBOA_G_PASS,      // pass current per volt of VGS, 4.5 to 20 mA
     parameter real ILIM = `JERBOA_ILIM,          // current limit
+    parameter real R_LOAD = `JERBOA_R_LOAD,      // load line, resistance at 1.2 V
+    parameter real R_SLOPE = `JERBOA_R_SLOPE,    // load line, resistance per volt of output
+    parameter real S_LOG = `JERBOA_S_LOG,        // load line, log slope at ample headroom
+    parameter real S_HEAD = `JERBOA_S_HEAD,      // load line, log slope added at 1.2 V by lost headroom
+    parameter real V_HEAD = `JERBOA_V_HEAD,      // load line, headroom's e-fold in output
+    parameter real I_KNEE = `JERBOA_I_KNEE,      // load line, knee of the log
     parameter real RDIV = 83.0e3,                // string of 332 units of 250 Ohm, design value
     parameter real COUT = 0.47e-6,               // the application's output capacitor
     parameter real DT_NS = 10.0
@@ -43,20 +49,30 @@ module jerboa_ldo #(
   localparam real A_FIRST = 1.0 - $exp(-2.0 * PI * F_FIRST * DT);
   localparam real A_GATE = 1.0 - $exp(-2.0 * PI * F_GATE * DT);
   // Scale the gate's swing so that the loop gain is T0 and the output pole sits at
-  // (G_OUT + 1/RDIV) / COUT, as measured; the load regulation is then
-  // 1 / ((1 + T0) (G_OUT + 1/RDIV)), with G_PASS free to carry the full load.
+  // (G_OUT + 1/RDIV) / COUT, as measured, with G_PASS free to carry the full load. The loop
+  // alone then droops by R_LOOP, which the set point gives back so that the settled output
+  // follows the load line.
   localparam real K_GATE = T0 * (G_OUT + 1.0 / RDIV) / G_PASS;
+  localparam real R_LOOP = 1.0 / ((1.0 + T0) * (G_OUT + 1.0 / RDIV));
 
   // A part's own offset and step. They start at the parameters; a bench that draws parts sets
   // them before it starts the routine on each part.
   real offset, step;
 
   real v_state, x_first, x_gate;
-  real v_set, error, i_pass;
+  real v_set, v_target, i_line, error, i_pass;
   integer code;
 
   function automatic real clamp(input real x, input real low, input real high);
     clamp = x < low ? low : (x > high ? high : x);
+  endfunction
+
+  // Settled output above the trim-load output, at a load and a trim-load output level. The log
+  // is the pass device leaving strong inversion toward the bleeder's current, and it steepens
+  // as a low output takes headroom from the first stage.
+  function automatic real load_line(input real load, input real level);
+    load_line = -(R_LOAD + R_SLOPE * (level - 1.2)) * (load - I_TRIM)
+        - (S_LOG + S_HEAD * $exp((1.2 - level) / V_HEAD)) * $ln((load + I_KNEE) / (I_TRIM + I_KNEE));
   endfunction
 
   wire known = !$isunknown({en, trim4, trim3, trim2, trim1, trim0});
@@ -74,7 +90,11 @@ module jerboa_ldo #(
     // divider law, linear in 1/VOUT
     code = {trim4, trim3, trim2, trim1, trim0};
     v_set = vref * (1.0 + offset) / (BETA_MID - step * (code - 16)) + LINE * (vin - VIN_SET);
-    error = v_set - v_state;
+
+    // load line, less the droop that the linear loop makes itself
+    i_line = clamp(iout, 0.0, ILIM);
+    v_target = v_set + load_line(i_line, v_set) + R_LOOP * (i_line - I_TRIM);
+    error = v_target - v_state;
 
     if (known && en) begin
       // first stage and gate, VGS between zero and vin - vout
@@ -84,7 +104,7 @@ module jerboa_ldo #(
       x_gate = clamp(x_gate, -VGS_PASS, vin - v_state - VGS_PASS);
 
       // pass device linearised at the trim point, held by the current limit
-      i_pass = clamp(I_TRIM + v_set / RDIV + G_PASS * x_gate + G_OUT * error, 0.0, ILIM);
+      i_pass = clamp(I_TRIM + v_target / RDIV + G_PASS * x_gate + G_OUT * error, 0.0, ILIM);
     end else begin
       // amplifier and pass device off
       x_first = -VGS_PASS;

@@ -16,7 +16,6 @@ module jerboa_ldo_tb;
   localparam real SLOPE_NS = 1.0e3;
   localparam real CODE_TOLERANCE_V = 5.0e-6;
   localparam real STILL_TOLERANCE_V = 1.0e-6;
-  localparam real LOAD_TOLERANCE = 0.10;
   localparam real LIMIT_TOLERANCE = 0.05;
   localparam real DISCHARGE_TOLERANCE = 0.02;
 
@@ -41,6 +40,15 @@ module jerboa_ldo_tb;
     law = VREF * (1.0 + dut.OFFSET) / (BETA_MID - dut.STEP * (c - 16)) + dut.LINE * (VIN - dut.VIN_SET);
   endfunction
 
+  // settled output at a load, by the load-line law
+  function automatic real loaded(input integer c, input real load);
+    real level;
+    level = law(c);
+    loaded = level - (dut.R_LOAD + dut.R_SLOPE * (level - 1.2)) * (load - TRIM_LOAD)
+        - (dut.S_LOG + dut.S_HEAD * $exp((1.2 - level) / dut.V_HEAD))
+        * $ln((load + dut.I_KNEE) / (TRIM_LOAD + dut.I_KNEE));
+  endfunction
+
   task automatic check(input bit ok, input string what);
     checks = checks + 1;
     if (!ok) begin
@@ -55,6 +63,13 @@ module jerboa_ldo_tb;
       $display("model check FAILED: output %f is not a finite number %s at %.3f us", vout, where, $realtime / 1.0e3);
       $fatal(1);
     end
+  endtask
+
+  // compare a settled output with the load-line law
+  task automatic check_loaded(input integer c, input real volts, input string where);
+    expected = loaded(c, iout);
+    check(volts - expected < CODE_TOLERANCE_V && expected - volts < CODE_TOLERANCE_V,
+          $sformatf("code %0d %s settles at %.9f V, the load-line law gives %.9f V", c, where, volts, expected));
   endtask
 
   // wait, then return the output once it has stopped moving
@@ -129,25 +144,37 @@ module jerboa_ldo_tb;
     $display("model check: load step 4.5 to 14.5 mA");
     iout = TRIM_LOAD + LOAD_STEP;
     settle("at 14.5 mA", v_loaded);
-    expected = LOAD_STEP / (dut.G_OUT * (1.0 + dut.T0));
-    check(v_code16 - v_loaded > (1.0 - LOAD_TOLERANCE) * expected
-          && v_code16 - v_loaded < (1.0 + LOAD_TOLERANCE) * expected,
-          $sformatf("4.5 to 14.5 mA lowers the output by %.4f mV, expected %.4f mV",
-                    1.0e3 * (v_code16 - v_loaded), 1.0e3 * expected));
+    check_loaded(16, v_loaded, "at 14.5 mA");
 
     // raise the load to full load
     $display("model check: full load 20 mA");
     iout = FULL_LOAD;
     settle("at 20 mA", v_loaded);
-    expected = (FULL_LOAD - TRIM_LOAD) / (dut.G_OUT * (1.0 + dut.T0));
-    check(v_code16 - v_loaded > (1.0 - LOAD_TOLERANCE) * expected
-          && v_code16 - v_loaded < (1.0 + LOAD_TOLERANCE) * expected,
-          $sformatf("4.5 to 20 mA lowers the output by %.4f mV, expected %.4f mV",
-                    1.0e3 * (v_code16 - v_loaded), 1.0e3 * expected));
+    check_loaded(16, v_loaded, "at 20 mA");
+    check(v_code16 - v_loaded > 1.0e-3, $sformatf("4.5 to 20 mA lowers the output by only %.4f mV",
+                                                  1.0e3 * (v_code16 - v_loaded)));
+
+    // drop the load to none
+    $display("model check: no load at code 16");
+    iout = 0.0;
+    settle("at no load", v_loaded);
+    check_loaded(16, v_loaded, "at no load");
+    check(v_loaded - v_code16 > 1.0e-3, $sformatf("4.5 to 0 mA raises the output by only %.4f mV",
+                                                  1.0e3 * (v_loaded - v_code16)));
+
+    // no load at code 0, reached with the trim load because the output falls slowly with none
+    $display("model check: no load at code 0");
+    iout = TRIM_LOAD;
+    code = 5'd0;
+    settle("at code 0", v_loaded);
+    iout = 0.0;
+    settle("at code 0 and no load", v_loaded);
+    check_loaded(0, v_loaded, "at code 0 and no load");
+    code = 5'd16;
     iout = TRIM_LOAD;
     settle("back at 4.5 mA", v_code16);
     check(v_code16 - law(16) < CODE_TOLERANCE_V && law(16) - v_code16 < CODE_TOLERANCE_V,
-          $sformatf("after the load step code 16 settles at %.9f V, the divider law gives %.9f V",
+          $sformatf("after the load steps code 16 settles at %.9f V, the divider law gives %.9f V",
                     v_code16, law(16)));
 
     // pull en low under load

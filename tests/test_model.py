@@ -209,6 +209,88 @@ class LoadLine(unittest.TestCase):
             model.largest_line_difference([], [], [])
 
 
+KNOWN_LAW = {"R_LOAD": 0.19, "R_SLOPE": 0.35, "S_LOG": 0.66e-3, "S_HEAD": 0.08e-3, "V_HEAD": 0.026, "I_KNEE": 90e-6}
+LEVELS = {0: 1.127, 4: 1.144, 8: 1.162, 16: 1.199, 31: 1.276}
+
+
+def synthetic_law(parameters=KNOWN_LAW):
+    codes = {}
+    for code, level in LEVELS.items():
+        loads = (0.0, 0.1e-3, 0.3e-3, 1e-3, 2e-3, 10e-3, 20e-3) if code == 16 else (0.0, 20e-3)
+        codes[code] = (level, [(load, model.line_rise(parameters, load, level)) for load in loads])
+    return codes
+
+
+class LoadLineLaw(unittest.TestCase):
+    def test_known_law(self):
+        found = model.fit_load_line(synthetic_law())
+        self.assertAlmostEqual(found["I_KNEE"], 90e-6, delta=1e-6)
+        self.assertAlmostEqual(found["R_LOAD"], 0.19, delta=0.002)
+        self.assertAlmostEqual(found["R_SLOPE"], 0.35, delta=0.01)
+        self.assertAlmostEqual(found["S_LOG"], 0.66e-3, delta=0.01e-3)
+        self.assertAlmostEqual(found["S_HEAD"], 0.08e-3, delta=0.004e-3)
+        self.assertAlmostEqual(found["V_HEAD"], 0.026, delta=0.001)
+
+    def test_rises_at_no_load_and_falls_at_full_load(self):
+        self.assertAlmostEqual(model.line_rise(KNOWN_LAW, 4.5e-3, 1.2), 0.0, places=15)
+        self.assertGreater(model.line_rise(KNOWN_LAW, 0.0, 1.2), 2e-3)
+        self.assertLess(model.line_rise(KNOWN_LAW, 20e-3, 1.2), -2e-3)
+        self.assertGreater(model.line_rise(KNOWN_LAW, 0.0, 1.127), model.line_rise(KNOWN_LAW, 0.0, 1.276))
+
+    def test_codes_in_either_order(self):
+        forward = model.fit_load_line(synthetic_law())
+        backward = model.fit_load_line(dict(reversed(list(synthetic_law().items()))))
+        for name, value in forward.items():
+            self.assertAlmostEqual(backward[name], value, delta=1e-9 * max(1.0, abs(value)))
+
+    def test_no_headroom_loss(self):
+        flat = dict(KNOWN_LAW, S_HEAD=0.0, R_SLOPE=0.0)
+        found = model.fit_load_line(synthetic_law(flat))
+        self.assertLess(found["S_HEAD"], 1e-8)
+        self.assertAlmostEqual(found["S_LOG"], 0.66e-3, delta=0.01e-3)
+
+    def test_headroom_that_gains_is_held_at_zero(self):
+        found = model.fit_load_line(synthetic_law(dict(KNOWN_LAW, S_HEAD=-0.05e-3)))
+        self.assertEqual(found["S_HEAD"], 0.0)
+
+    def test_falling_toward_no_load_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.fit_load_line(synthetic_law(dict(KNOWN_LAW, R_LOAD=-0.19, S_LOG=-0.66e-3, S_HEAD=0.0)))
+
+    def test_knee_off_the_grid_fails(self):
+        with self.assertRaises(model.ModelError):
+            model.fit_load_line(synthetic_law(dict(KNOWN_LAW, I_KNEE=0.1)))
+
+    def test_missing_or_garbled_points_fail(self):
+        codes = synthetic_law()
+        del codes[16]
+        with self.assertRaises(model.ModelError):
+            model.fit_load_line(codes)
+        codes = synthetic_law()
+        codes[4] = (codes[4][0], codes[4][1][:1])
+        with self.assertRaises(model.ModelError):
+            model.fit_load_line(codes)
+        codes = synthetic_law()
+        codes[8] = (float("nan"), codes[8][1])
+        with self.assertRaises(model.ModelError):
+            model.fit_load_line(codes)
+
+    def test_law_codes_from_the_walk(self):
+        values = {}
+        for code, level in LEVELS.items():
+            for load in (0.0, 0.1e-3, 0.3e-3, 1e-3, 2e-3, 4.5e-3, 10e-3, 20e-3):
+                values[model.point_name("law" if load == 4.5e-3 else "line", code, 3.3, load)] = level + model.line_rise(KNOWN_LAW, load, level)
+        codes = model.law_codes(values, 3.3)
+        self.assertEqual(sorted(codes), [0, 4, 8, 16, 31])
+        self.assertAlmostEqual(codes[0][0], 1.127, places=12)
+        self.assertEqual(len(codes[16][1]), 7)
+        self.assertEqual(len(codes[31][1]), 2)
+        self.assertAlmostEqual(codes[31][1][0][1], model.line_rise(KNOWN_LAW, 0.0, 1.276), places=12)
+        del values[model.point_name("line", 8, 3.3, 20e-3)]
+        with self.assertRaises(model.ModelError):
+            model.law_codes(values, 3.3)
+
+
 class Logs(unittest.TestCase):
     def test_model_points(self):
         text = "\n".join(f"model_point {code} {1.1 + code / 1000:.9f}" for code in range(32))

@@ -94,6 +94,7 @@ passives, 3.6 V, 105 C).
 | Gate-drive room of the pass group at 20 mA and 3.0 V (pass configuration) | at least 0.15 V | 0.534 V | 0.463 V | 0.596 V | extracted pass group | bench pass |
 | Tap ratio against design at codes 0, 16 and 31 (divider configuration) | at most 0.1% | 0.0008% | 0.0008% | 0.0007% | extracted divider | bench ratio |
 | Model against transistors, all 32 codes at 4.5 mA | at most 2 mV | 0.132 mV | 0.031 mV | 0.073 mV | model against extracted leaves | command bench model |
+| Model against transistors, all 32 codes at 0 and 20 mA, code 16 at 3.0 and 3.6 V (own row) | at most 2 mV | 0.165 mV | 0.047 mV | 0.346 mV | model against extracted leaves | command bench model, run line |
 | Tester routine on transistors, read over 0 to 20 mA and 3.0 to 3.6 V | at most 1% | 0.305% | | | extracted leaves, routine through d_cosim | command bench trim_tx |
 | Tester routine over 1,000 model parts (stretch) | 0 misses | 0 misses | | | real-number model, typical set | command bench trim_model |
 
@@ -125,7 +126,7 @@ figure includes the sharing of the machine; a run alone takes about half.
 | loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,525 s | 69 s |
 | startup (four parts in one deck) | jerboa | 3 | 1,085 s | 405 s |
 | headroom | jerboa | 30 | 1,041 s | 89 s |
-| model (four ngspice runs, two at a time, and Icarus) | jerboa | 3 | 846 s | 311 s |
+| model (five ngspice runs, two at a time, and Icarus; before the load-line walk) | jerboa | 3 | 846 s | 311 s |
 | untrimmed | jerboa | 30 | 276 s | 13 s |
 | function | jerboa | 3 | 246 s | 119 s |
 | trim_tx | jerboa | 1 | 163 s | 163 s |
@@ -226,11 +227,12 @@ finished when repeated with steps of at most 0.5 us. The results are in `doc/cro
 
 `model/jerboa_ldo.sv` is the real-number model for chip-level runs: vin, vref and vout as reals,
 en and trim4..trim0 as logic, and the load current `iout` as a real input. Its body follows its
-equations (the divider law linear in 1/VOUT, the loop gain with the first-stage and gate poles,
-the pass device linearised at the trim point, the output node with its capacitor, the current
-limit as a clamp). Compile it with `iverilog -g2012 -I model/typical ...`; the include path picks
-the parameter set. The command bench model characterises it on the extracted leaves at each corner
-and holds it to the transistors at all 32 codes.
+equations (the divider law linear in 1/VOUT, the load line as a resistance and a log of the load
+that steepens at low outputs, the loop gain with the first-stage and gate poles, the pass device
+linearised at the trim point, the output node with its capacitor, the current limit as a clamp).
+Compile it with `iverilog -g2012 -I model/typical ...`; the include path picks the parameter set.
+The command bench model characterises it on the extracted leaves at each corner and holds it to
+the transistors at all 32 codes at the trim load, and at every code at 0 and 20 mA.
 
 `tester/trim_routine.sv` is the production routine, a tester program written as a SystemVerilog
 bench: codes 8 and 24 at the tester condition, 1/VOUT interpolated to 1.200 V, the nearest code
