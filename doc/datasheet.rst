@@ -357,10 +357,10 @@ judged. One transient holds all 32 codes at the trim load, as the trim search do
 model is held to it (model_match row, at most 2 mV). One DC sweep (run line) then walks the
 transistors through every code at no load and at 20 mA, code 16 at both loads at 3.0 and 3.6 V,
 code 16 along 0.1 to 20 mA, and codes 0, 4, 8 and 31 at the trim load. The load-line law is
-fitted to codes 0, 4, 8, 16 and 31 of that sweep, and the model, held at each point in Icarus,
-is compared with the transistors at every point of the walk but the law's own 0.1 to 10 mA
-(68 at typical, 66 where the corner's supply is itself 3.0 or 3.6 V; model_load_line row, at
-most 2 mV):
+fitted to codes 0, 4, 8, 16 and 31 of that sweep. The model, held at each point in Icarus, is
+compared with the transistors at every code at no load and at 20 mA and at code 16 at 3.0 and
+3.6 V, 68 points at typical and 66 where the corner's own supply is 3.0 or 3.6 V
+(model_load_line row, at most 2 mV):
 
 .. list-table::
    :header-rows: 1
