@@ -122,25 +122,25 @@ figure includes the sharing of the machine; a run alone takes about half.
 
 | Bench | Configuration | Runs in CI | CPU in CI | Longest run |
 |---|---|---|---|---|
-| trim (probe, then verify at -40, 27 and 105 C) | jerboa | 30 | 3,430 s | 176 s |
-| loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,525 s | 69 s |
-| startup (four parts in one deck) | jerboa | 3 | 1,085 s | 405 s |
-| headroom | jerboa | 30 | 1,041 s | 89 s |
-| model (five ngspice runs, two at a time, and Icarus; before the load-line walk) | jerboa | 3 | 846 s | 311 s |
-| untrimmed | jerboa | 30 | 276 s | 13 s |
-| function | jerboa | 3 | 246 s | 119 s |
-| trim_tx | jerboa | 1 | 163 s | 163 s |
-| short | jerboa | 3 | 146 s | 53 s |
-| load_reg | jerboa | 3 | 126 s | 62 s |
-| iq | jerboa | 1 | 119 s | 119 s |
-| line_reg | jerboa | 3 | 96 s | 45 s |
-| trim_model (1,000 parts in 4 Icarus runs) | jerboa | 1 | 90 s | 90 s |
-| load_step | jerboa | 3 | 72 s | 24 s |
-| psrr | jerboa | 3 | 44 s | 19 s |
-| core (en raised with the supply present) | jerboa_core | 3 | 160 s | 88 s |
-| pass | jerboa_pass | 3 | 12 s | 5 s |
-| ratio | jerboa_divider | 3 | 27 s | 14 s |
-| short on the whole macro | jerboa_ldo | 3 | 240 s | 86 s |
+| trim (probe, then verify at -40, 27 and 105 C) | jerboa | 30 | 3,370 s | 172 s |
+| loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,443 s | 61 s |
+| startup (four parts in one deck) | jerboa | 3 | 1,175 s | 448 s |
+| headroom | jerboa | 30 | 1,278 s | 131 s |
+| model (char, codes, loop and line in ngspice, two at a time, and Icarus) | jerboa | 3 | 1,235 s | 509 s |
+| untrimmed | jerboa | 30 | 285 s | 15 s |
+| function | jerboa | 3 | 212 s | 94 s |
+| trim_tx | jerboa | 1 | 193 s | 193 s |
+| short | jerboa | 3 | 134 s | 48 s |
+| load_reg | jerboa | 3 | 137 s | 64 s |
+| iq | jerboa | 1 | 145 s | 145 s |
+| line_reg | jerboa | 3 | 102 s | 51 s |
+| trim_model (1,000 parts in 4 Icarus runs) | jerboa | 1 | 157 s | 157 s |
+| load_step | jerboa | 3 | 79 s | 29 s |
+| psrr | jerboa | 3 | 47 s | 21 s |
+| core (en raised with the supply present) | jerboa_core | 3 | 128 s | 67 s |
+| pass | jerboa_pass | 3 | 7 s | 3 s |
+| ratio | jerboa_divider | 3 | 21 s | 9 s |
+| short on the whole macro | jerboa_ldo | 3 | 210 s | 83 s |
 | `make kelvin` | | 2 extractions and solves | 55 s | |
 | `make lef` | | 1 | 1 s | |
 | `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s | |
@@ -263,11 +263,11 @@ and the dynamic-load transient enhancer.
 | `tests/faults/divider_tap_off_by_one.patch` | code 16's first-level switch of the drawn divider is wired to the next tap down | tap_ratio row of the divider (0.40% against 0.1%) |
 | `tests/faults/vin_tap_on_feed.patch` | the current limit's vin side is taken off the vin pin stub, through the feed | `make kelvin` (130 mOhm against 5 mOhm) |
 
-The last run of `.ci/run` on a clean clone, with an empty HOME, took 2,022 s (34 minutes) of wall
-time and 14,800 s of CPU on this machine's 8 cores, the planted faults included, against the
-aim of 25 minutes; the same tree had taken 1,323 s (22 minutes) in an earlier run, with 9,300 s
-of CPU in the main configuration's benches. The CI time is over its aim. The first run with all three
-leaves extracted took 2,800 s and failed (failure notes F-32 to F-34).
+The last run of `.ci/run` on a clean clone, with an empty HOME, took 1,406 s (23 minutes) of wall
+time on this machine's 8 cores, the planted faults included, against the aim of 25 minutes, with
+10,200 s of run-folder time in the main configuration's benches (the table above). Earlier
+trees took from 1,323 s to 2,022 s on the same machine, so the margin is small. The first run
+with all three leaves extracted took 2,800 s and failed (failure notes F-32 to F-34).
 
 ## Repository
 
