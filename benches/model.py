@@ -578,7 +578,8 @@ def main():
             walked = walk_run(root, header, netlist, folder, vdd)
             transistors = codes.result()
         parameters = parameters_of(char, loop, vdd)
-        parameters.update(fit_load_line(law_codes(walked, vdd)))
+        law_points = law_codes(walked, vdd)
+        parameters.update(fit_load_line(law_points))
         with open(os.path.join(folder, "jerboa_params.svh"), "w") as handle:
             handle.write(params_text(parameters, corner))
         model = run_model(root, folder, windows)
@@ -591,7 +592,7 @@ def main():
         line_transistors = [walked[point_name("line", *point)] for point in points]
         line_mv, line_worst = largest_line_difference(points, line_model, line_transistors)
         law_fit_mv = 1000 * max(abs(line_rise(parameters, load, level) - rise)
-                                for level, rises in law_codes(walked, vdd).values() for load, rise in rises)
+                                for level, rises in law_points.values() for load, rise in rises)
     except (ModelError, spicerun.RunError, acbench.BenchError, loopgain.LoopDataError, trim.TrimError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
