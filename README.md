@@ -122,25 +122,25 @@ figure includes the sharing of the machine; a run alone takes about half.
 
 | Bench | Configuration | Runs in CI | CPU in CI | Longest run |
 |---|---|---|---|---|
-| trim (probe, then verify at -40, 27 and 105 C) | jerboa | 30 | 3,370 s | 172 s |
-| loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,443 s | 61 s |
-| startup (four parts in one deck) | jerboa | 3 | 1,175 s | 448 s |
-| headroom | jerboa | 30 | 1,278 s | 131 s |
-| model (char, codes, loop and line in ngspice, two at a time, and Icarus) | jerboa | 3 | 1,235 s | 509 s |
-| untrimmed | jerboa | 30 | 285 s | 15 s |
-| function | jerboa | 3 | 212 s | 94 s |
-| trim_tx | jerboa | 1 | 193 s | 193 s |
-| short | jerboa | 3 | 134 s | 48 s |
-| load_reg | jerboa | 3 | 137 s | 64 s |
-| iq | jerboa | 1 | 145 s | 145 s |
-| line_reg | jerboa | 3 | 102 s | 51 s |
-| trim_model (1,000 parts in 4 Icarus runs) | jerboa | 1 | 157 s | 157 s |
-| load_step | jerboa | 3 | 79 s | 29 s |
-| psrr | jerboa | 3 | 47 s | 21 s |
-| core (en raised with the supply present) | jerboa_core | 3 | 128 s | 67 s |
-| pass | jerboa_pass | 3 | 7 s | 3 s |
-| ratio | jerboa_divider | 3 | 21 s | 9 s |
-| short on the whole macro | jerboa_ldo | 3 | 210 s | 83 s |
+| trim (probe, then verify at -40, 27 and 105 C) | jerboa | 30 | 3,561 s | 205 s |
+| loop, rows phase_margin, loop_gain and phase_margin_mismatch | jerboa | 54 | 1,504 s | 64 s |
+| startup (four parts in one deck) | jerboa | 3 | 1,242 s | 463 s |
+| headroom | jerboa | 30 | 1,350 s | 130 s |
+| model (char, codes, loop and line in ngspice, two at a time, and Icarus) | jerboa | 3 | 1,266 s | 515 s |
+| untrimmed | jerboa | 30 | 268 s | 12 s |
+| function | jerboa | 3 | 268 s | 143 s |
+| trim_tx | jerboa | 1 | 213 s | 213 s |
+| short | jerboa | 3 | 152 s | 73 s |
+| load_reg | jerboa | 3 | 125 s | 60 s |
+| iq | jerboa | 1 | 135 s | 135 s |
+| line_reg | jerboa | 3 | 93 s | 45 s |
+| trim_model (1,000 parts in 4 Icarus runs) | jerboa | 1 | 162 s | 162 s |
+| load_step | jerboa | 3 | 73 s | 26 s |
+| psrr | jerboa | 3 | 42 s | 17 s |
+| core (en raised with the supply present) | jerboa_core | 3 | 184 s | 100 s |
+| pass | jerboa_pass | 3 | 8 s | 3 s |
+| ratio | jerboa_divider | 3 | 33 s | 15 s |
+| short on the whole macro | jerboa_ldo | 3 | 235 s | 85 s |
 | `make kelvin` | | 2 extractions and solves | 55 s | |
 | `make lef` | | 1 | 1 s | |
 | `make loop-trace` (not in CI) | | 3 corners, 0 and 20 mA, schematic | 40 s | |
@@ -263,9 +263,9 @@ and the dynamic-load transient enhancer.
 | `tests/faults/divider_tap_off_by_one.patch` | code 16's first-level switch of the drawn divider is wired to the next tap down | tap_ratio row of the divider (0.40% against 0.1%) |
 | `tests/faults/vin_tap_on_feed.patch` | the current limit's vin side is taken off the vin pin stub, through the feed | `make kelvin` (130 mOhm against 5 mOhm) |
 
-The last run of `.ci/run` on a clean clone, with an empty HOME, took 1,406 s (23 minutes) of wall
+The last run of `.ci/run` on a clean clone, with an empty HOME, took 1,468 s (24 minutes) of wall
 time on this machine's 8 cores, the planted faults included, against the aim of 25 minutes, with
-10,200 s of run-folder time in the main configuration's benches (the table above). Earlier
+10,500 s of run-folder time in the main configuration's benches (the table above). Earlier
 trees took from 1,323 s to 2,022 s on the same machine, so the margin is small. The first run
 with all three leaves extracted took 2,800 s and failed (failure notes F-32 to F-34).
 
